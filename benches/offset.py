@@ -1,0 +1,507 @@
+#!/usr/bin/env python3
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# BENCH TIMING
+PERIOD = 10e-9
+FIRST_EDGE = 1.5e-9         # first rising edge of CLK
+CLOCK_EDGE = 150e-12
+SAE_DELAY = 1.3e-9          # rising edge to SAE, the first-cut timing chain at tt
+WLEN_DELAY = 0.5e-9
+CONTROL_EDGE = 100e-12
+CONTROL_DELAY = 2e-9        # the wrapper's clock-to-output delay of the controller
+PGOOD_TIME = 1e-9
+CAL_CYCLES = 14
+SAMPLE_BEFORE_FALL = 0.2e-9  # dec is read this long before CLK falls, as the controller does
+
+# SOURCES AND LOADS
+PIN_OHMS = 500
+BITLINE_OHMS = 1000         # with BITLINE_FF, the column seen from the slice
+BITLINE_FF = 24
+DEC_LOAD_FF = 10            # wire to the controller
+Q_LOAD_FF = 6               # iso gate input and 20 um of wire
+
+# SEARCH
+PRESET_MV = 100.0
+SEARCH_MV = 64.0            # whole window, where nothing better is known
+NEAR_MV = 4.0               # window around a predicted threshold
+FAR_MV = 8.0
+RESOLUTION_MV = 0.25
+NOMINAL_STEP_MV = 3.0
+MID_CODE = 8
+
+# MISMATCH PROBES
+# Instance parameters that carry the kit's mismatch draw, first and last in netlist order among them.
+DRAW_PROBES = [
+    "@m.xslice.xsa.xiso_sn.msky130_fd_pr__pfet_01v8[delvto]",
+    "@m.xslice.xsa.xn_sn.msky130_fd_pr__nfet_01v8[delvto]",
+    "@m.xslice.xsa.xn_snb.msky130_fd_pr__nfet_01v8[delvto]",
+    "@m.xslice.xsa.xp_sn.msky130_fd_pr__pfet_01v8[delvto]",
+    "@m.xslice.xsa.xp_snb.msky130_fd_pr__pfet_01v8[delvto]",
+    "@c.xslice.xtrim_sn.xc3_7.c1[capacitance]",
+    "@c.xslice.xfix_snb_0.c1[capacitance]",
+    "@m.xslice.xdb_p.msky130_fd_pr__pfet_01v8[delvto]",
+]
+
+
+class BenchError(Exception):
+    """A simulation failed, or its log cannot give a figure."""
+
+
+class OutOfWindow(BenchError):
+    """A threshold lies outside the window searched."""
+
+
+# MEASUREMENT
+
+def bitline_levels(vdd, differential):
+    """Source levels (bl, blb) for a differential bl - blb, made by lowering one side as a read does."""
+    return vdd - max(0.0, -differential), vdd - max(0.0, differential)
+
+
+def find_threshold(decide, low, high, resolution=RESOLUTION_MV):
+    """The differential where decide() turns from 0 to 1, to within resolution.
+
+    Both ends of the window are taken on trust only if a decision moved away from
+    them, so a threshold outside [low, high] raises rather than returning an end.
+    """
+    below, above = low, high
+    while above - below > resolution:
+        middle = (below + above) / 2
+        if decide(middle):
+            above = middle
+        else:
+            below = middle
+    if below == low or above == high:
+        raise OutOfWindow(f"the threshold lies outside {low:g} to {high:g} mV")
+    return (below + above) / 2
+
+
+def search(decide, center, span, resolution=RESOLUTION_MV):
+    """find_threshold around a predicted center, falling back to the whole window when the prediction misses."""
+    try:
+        return find_threshold(decide, center - span, center + span, resolution)
+    except OutOfWindow:
+        if span >= SEARCH_MV:
+            raise
+    return find_threshold(decide, -SEARCH_MV, SEARCH_MV, resolution)
+
+
+def measure_offset(decide_after, center=0.0, span=SEARCH_MV, resolution=RESOLUTION_MV, preset=PRESET_MV):
+    """Offset and hysteresis in mV, each threshold searched with the opposite datum preset.
+
+    decide_after(preset_mv, test_mv) returns the decision on test_mv after a decision on preset_mv.
+    """
+    rising = search(lambda test: decide_after(-preset, test), center, span, resolution)
+    falling = search(lambda test: decide_after(preset, test), rising, NEAR_MV, resolution)
+    return (rising + falling) / 2, rising - falling
+
+
+def check_preset(preset_mv, decision):
+    """A preset far beyond any offset must decide its own sign, or the bitlines or the decision are swapped."""
+    if decision != int(preset_mv > 0):
+        raise BenchError(f"a preset of {preset_mv:+g} mV decided {decision}, so BL and BLB or the decision are swapped")
+
+
+def range_margin(offset_code0, offset_code15, step_code0, step_code15):
+    """How far the correctable range reaches past this sample, in mV.
+
+    Code 0 gives the highest offset and code 15 the lowest, and each end corrects
+    half a step beyond itself, so the sample is inside while both terms are positive.
+    """
+    return min(offset_code0 + step_code0 / 2, step_code15 / 2 - offset_code15)
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    return max(values, key=abs)
+
+
+def read_figures(text, names):
+    """The values that ngspice printed as 'name = number', one for each name."""
+    found = {}
+    for name in names:
+        hits = re.findall(rf"(?im)^(?:.*-> )?{re.escape(name)}\s*=\s*(\S+)", text)
+        if len(hits) != 1:
+            raise BenchError(f"the log has {len(hits)} values of {name}")
+        try:
+            value = float(hits[0])
+        except ValueError:
+            raise BenchError(f"{name} = {hits[0]} is not a number") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{name} = {hits[0]} is not finite")
+        found[name] = value
+    return found
+
+
+VOIDING = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|aborted|interrupted|timestep too small|singular matrix"
+                     r"|no such (vector|command)|undefined parameter|unable to open|cannot compute|not a valid .* line"
+                     r"|too (few|many) parameters|^\s*\.?meas\w*\s.*failed|^\s*\w+\s*=\s*failed", re.I)
+
+
+def check_log(text):
+    """Raise on any line that voids a run."""
+    for line in text.splitlines():
+        line = re.sub(r"^ngspice \d+ -> ", "", line)
+        if VOIDING.search(line):
+            raise BenchError(f"ngspice: {line.strip()[:200]}")
+
+
+def calibration_record(text, cycles, vdd):
+    """Per cycle: cal, cal_half, the code at the slice pins and the decision, from the co-simulation log."""
+    names = [f"{signal}_{cycle}" for cycle in range(cycles) for signal in ("cal", "calh", "t0", "t1", "t2", "t3", "dec", "rdy")]
+    values = read_figures(text, names)
+    record = []
+    for cycle in range(cycles):
+        level = {signal: logic_level(values[f"{signal}_{cycle}"], vdd, f"{signal}_{cycle}")
+                 for signal in ("cal", "calh", "t0", "t1", "t2", "t3", "rdy")}
+        level["dec"] = decision_level(values[f"dec_{cycle}"], vdd)
+        level["code"] = sum(level[f"t{bit}"] << bit for bit in range(4))
+        record.append(level)
+    return record
+
+
+def decision_level(volts, vdd):
+    """dec as the controller's input bridge reads it. A latch still resolving here is at its threshold, so either answer is fair."""
+    return int(volts > vdd / 2)
+
+
+def logic_level(volts, vdd, name):
+    if volts < 0.2 * vdd:
+        return 0
+    if volts > 0.8 * vdd:
+        return 1
+    raise BenchError(f"{name} is {volts:.3f} V, neither low nor high")
+
+
+def draw_commands():
+    lets = [f"let draw_{index} = {probe}" for index, probe in enumerate(DRAW_PROBES)]
+    return lets + [f"print draw_{index}" for index in range(len(DRAW_PROBES))]
+
+
+def read_draws(text):
+    values = read_figures(text, [f"draw_{index}" for index in range(len(DRAW_PROBES))])
+    return [values[f"draw_{index}"] for index in range(len(DRAW_PROBES))]
+
+
+def same_draws(first, second):
+    return len(first) == len(second) and all(math.isclose(a, b, rel_tol=1e-9, abs_tol=1e-21) for a, b in zip(first, second))
+
+
+def search_cycles(record):
+    """The SAR's decision cycles and the code that it left when it raised READY."""
+    cycles = [cycle for cycle, level in enumerate(record) if level["cal"]]
+    if len(cycles) != 4 or cycles != list(range(cycles[0], cycles[0] + 4)):
+        raise BenchError(f"the controller calibrated in cycles {cycles}, not in four cycles in a row")
+    if not all(record[cycle]["calh"] for cycle in cycles):
+        raise BenchError("cal_half was low in a calibration cycle")
+    after = record[cycles[-1] + 1:]
+    if not after or not after[0]["rdy"] or any(level["cal"] or level["calh"] for level in after):
+        raise BenchError("READY did not rise, or cal stayed high, after the fourth decision")
+    return cycles, after[0]["code"]
+
+
+# DECKS
+
+def slice_deck(header, netlist, calibration):
+    """The slice, its column, its loads and the clocked controls, shared by both processes."""
+    cycle_high = PERIOD / 2 - CLOCK_EDGE
+    sae_high = PERIOD / 2 - SAE_DELAY - CONTROL_EDGE
+    lines = [
+        "* offset bench, one column slice",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'spice' / 'column_slice.spice'}",
+        ".options reltol=1e-4",
+        "",
+        "* SUPPLY",
+        "vvdd vdd 0 {vdd}",
+        "rvddp vdd vddp 0.5",
+        "",
+        "* CLOCK AND PHASES",
+        f"vclk clk 0 pulse(0 {{vdd}} {FIRST_EDGE} {CLOCK_EDGE} {CLOCK_EDGE} {cycle_high} {PERIOD})",
+        f"vsae_phase sae_phase 0 pulse(0 {{vdd}} {FIRST_EDGE + SAE_DELAY} {CONTROL_EDGE} {CONTROL_EDGE} {sae_high} {PERIOD})",
+        f"vwlen_phase wlen_phase 0 pulse(0 {{vdd}} {FIRST_EDGE + WLEN_DELAY} {CONTROL_EDGE} {CONTROL_EDGE} "
+        f"{SAE_DELAY - WLEN_DELAY - CONTROL_EDGE} {PERIOD})",
+        "",
+        "* CONTROLS",
+        "* act marks the cycles that fire and cal the calibration cycles, as the timing block gates them",
+        "bpcb pcb_source 0 v = v(clk)*v(act)/v(vdd)",
+        "beqb eqb_source 0 v = v(clk)*v(act)/v(vdd)*(1 - v(cal)/v(vdd))",
+        "bsae sae_source 0 v = v(sae_phase)*v(act)/v(vdd)",
+        "bqen qen_source 0 v = v(sae_phase)*v(act)/v(vdd)*(1 - v(cal)/v(vdd))",
+        "bwlen wlen_source 0 v = v(wlen_phase)*v(act)/v(vdd)*(1 - v(cal)/v(vdd))",
+    ]
+    for pin in ("pcb", "eqb", "sae", "qen", "wlen"):
+        lines.append(f"r{pin} {pin}_source {pin} {PIN_OHMS}")
+    lines += [
+        f"rwen 0 wen {PIN_OHMS}",
+        f"rd 0 d {PIN_OHMS}",
+        f"rqrst 0 qrst {PIN_OHMS}",
+        "",
+        "* COLUMN",
+        "vbl bl_source 0 pwl(0 {vdd} 1 {vdd})",
+        "vblb blb_source 0 pwl(0 {vdd} 1 {vdd})",
+        f"rbl bl_source bl {BITLINE_OHMS}",
+        f"rblb blb_source blb {BITLINE_OHMS}",
+        f"cbl bl 0 {BITLINE_FF}f",
+        f"cblb blb 0 {BITLINE_FF}f",
+        "",
+        "* SLICE",
+        "xslice bl blb pcb eqb sae qen qrst wen wlen d t0 t1 t2 t3 calh dec q vddp 0 column_slice",
+        f"cdec dec 0 {DEC_LOAD_FF}f",
+        f"cq q 0 {Q_LOAD_FF}f",
+        ".ic v(xslice.xsa.dq)=0 v(xslice.xsa.dqb)={vdd} v(xslice.xsa.qx)=0 v(xslice.xsa.qy)={vdd}",
+        "",
+    ]
+    return lines + (cosim_part() if calibration else static_part())
+
+
+def cosim_part():
+    return [
+        "* CONTROLLER",
+        f"vpgood pgood 0 pwl(0 0 {PGOOD_TIME} 0 {PGOOD_TIME + CONTROL_EDGE} {{vdd}})",
+        "ain [clk pgood dec] [clk_d pgood_d dec_d] sense_bridge",
+        ".model sense_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p",
+        "actrl [clk_d pgood_d dec_d] [t3_d t2_d t1_d t0_d cal_d calh_d settled_d rdy_d] controller",
+        '.model controller d_cosim simulation="ivlng" sim_args=["./offset_cosim.vvp"]',
+        "aout [t3_d t2_d t1_d t0_d cal_d calh_d settled_d rdy_d] [t3_out t2_out t1_out t0_out cal calh_out settled rdy] drive_bridge",
+        f".model drive_bridge dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise={CONTROL_EDGE} t_fall={CONTROL_EDGE}",
+        *(f"r{pin} {pin}_out {pin} {PIN_OHMS}" for pin in ("t0", "t1", "t2", "t3", "calh")),
+        "ract cal act 1",
+        ".end",
+    ]
+
+
+def static_part():
+    lines = ["* CODE AND MODE"]
+    for pin in ("t0", "t1", "t2", "t3", "calh"):
+        lines += [f"v{pin} {pin}_source 0 pwl(0 0 1 0)", f"r{pin} {pin}_source {pin} {PIN_OHMS}"]
+    return lines + ["vcal cal 0 pwl(0 0 1 0)", "vact act 0 pwl(0 0 1 0)", ".end"]
+
+
+def cycle_sample_time(cycle):
+    return FIRST_EDGE + cycle * PERIOD + PERIOD / 2 - SAMPLE_BEFORE_FALL
+
+
+def calibration_control(cycles):
+    stop = FIRST_EDGE + cycles * PERIOD
+    lines = [".control", f"tran 1n {stop:.4g}"]
+    for cycle in range(cycles):
+        at = cycle_sample_time(cycle)
+        for signal, node in (("cal", "cal"), ("calh", "calh"), ("t0", "t0"), ("t1", "t1"), ("t2", "t2"),
+                             ("t3", "t3"), ("dec", "dec"), ("rdy", "rdy")):
+            lines.append(f"meas tran {signal}_{cycle} find v({node}) at={at:.6g}")
+    return lines + draw_commands() + ["quit", ".endc"]
+
+
+def bitline_sources(vdd, differentials_mv):
+    """PWL lists for the bl and blb sources, one differential a cycle, applied while CLK is high."""
+    points = {"bl": [(0.0, vdd)], "blb": [(0.0, vdd)]}
+    for cycle, millivolts in enumerate(differentials_mv):
+        rise = FIRST_EDGE + cycle * PERIOD
+        fall = rise + PERIOD / 2
+        for name, level in zip(("bl", "blb"), bitline_levels(vdd, millivolts / 1000)):
+            points[name] += [(rise, vdd), (rise + CLOCK_EDGE, level), (fall, level), (fall + CLOCK_EDGE, vdd)]
+    return {name: " ".join(f"{time:.6g} {volts:.7g}" for time, volts in pairs) for name, pairs in points.items()}
+
+
+def schedule(levels, vdd):
+    """A PWL list that holds levels[k] through cycle k, switching as the controller's outputs do."""
+    points = [(0.0, levels[0] * vdd)]
+    for cycle in range(1, len(levels)):
+        switch = FIRST_EDGE + (cycle - 1) * PERIOD + PERIOD / 2 + CONTROL_DELAY
+        points += [(switch, levels[cycle - 1] * vdd), (switch + CONTROL_EDGE, levels[cycle] * vdd)]
+    return " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points)
+
+
+# SIMULATORS
+
+class Ngspice:
+    """One ngspice process in pipe mode, so that every search step reuses the loaded models."""
+
+    def __init__(self, deck, log, folder):
+        self.log = open(log, "w")
+        self.count = 0
+        self.process = subprocess.Popen(["ngspice", "-p", str(deck)], cwd=folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        check_log(self.command(""))
+
+    def command(self, *lines):
+        self.count += 1
+        marker = f"@@done{self.count}"
+        self.process.stdin.write("\n".join([*lines, f"echo {marker}"]) + "\n")
+        self.process.stdin.flush()
+        output = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(output))
+                raise BenchError("ngspice stopped in the middle of a command")
+            if line.strip() == marker:
+                break
+            output.append(line)
+        text = "".join(output)
+        self.log.write(text)
+        check_log(text)
+        return text
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+            self.process.wait(timeout=60)
+        self.log.close()
+
+
+class StaticSlice:
+    """The slice with its code and mode from PWL sources, for the searches and the replay."""
+
+    def __init__(self, spice, vdd):
+        self.spice = spice
+        self.vdd = vdd
+        self.code = MID_CODE
+        self.runs = 0
+
+    def run(self, stop, sources, samples, probes=()):
+        commands = [f"alter @v{name}[pwl] = [ {points} ]" for name, points in sources.items()]
+        commands += [f"tran 1n {stop:.6g}"]
+        commands += [f"meas tran sample_{index} find v(dec) at={time:.6g}" for index, time in enumerate(samples)]
+        commands += [*probes, "destroy all"]
+        text = self.spice.command(*commands)
+        self.runs += 1
+        self.text = text
+        values = read_figures(text, [f"sample_{index}" for index in range(len(samples))])
+        return [decision_level(values[f"sample_{index}"], self.vdd) for index in range(len(samples))]
+
+    def code_sources(self, code, cycles, calibrating=False):
+        sources = {f"t{bit}": schedule([(code >> bit) & 1] * cycles, self.vdd) for bit in range(4)}
+        sources["calh"] = schedule([int(calibrating)] * cycles, self.vdd)
+        sources["cal"] = schedule([int(calibrating)] * cycles, self.vdd)
+        sources["act"] = schedule([1] * cycles, self.vdd)
+        return sources
+
+    def decide_after(self, preset_mv, test_mv):
+        sources = self.code_sources(self.code, 2) | bitline_sources(self.vdd, (preset_mv, test_mv))
+        preset, test = self.run(cycle_sample_time(1) + CONTROL_EDGE, sources, [cycle_sample_time(0), cycle_sample_time(1)])
+        check_preset(preset_mv, preset)
+        return test
+
+    def offset(self, code, center=0.0, span=SEARCH_MV):
+        self.code = code
+        return measure_offset(self.decide_after, center, span)
+
+    def replay(self, record):
+        """Run the co-simulated calibration again from PWL sources and return the decisions."""
+        cycles = len(record)
+        sources = {f"t{bit}": schedule([level[f"t{bit}"] for level in record], self.vdd) for bit in range(4)}
+        sources["calh"] = schedule([level["calh"] for level in record], self.vdd)
+        sources["cal"] = schedule([level["cal"] for level in record], self.vdd)
+        sources["act"] = sources["cal"]
+        sources |= bitline_sources(self.vdd, [0.0] * cycles)
+        decisions = self.run(FIRST_EDGE + cycles * PERIOD, sources, [cycle_sample_time(cycle) for cycle in range(cycles)],
+                             draw_commands())
+        return decisions, read_draws(self.text)
+
+
+def run_calibration(folder, header, netlist, vdd):
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "offset_cosim.vvp"),
+                            str(ROOT / "benches" / "offset_cosim.sv"), str(ROOT / "rtl" / "controller.sv")],
+                           capture_output=True, text=True)
+    if build.returncode:
+        raise BenchError(f"iverilog: {build.stdout}{build.stderr}".strip()[:400])
+    deck = folder / "calibration.sp"
+    lines = slice_deck(header, netlist, calibration=True)
+    deck.write_text("\n".join(lines[:-1] + calibration_control(CAL_CYCLES) + [".end"]) + "\n")
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=600)
+    except subprocess.TimeoutExpired:
+        raise BenchError("the co-simulated calibration did not finish in 10 minutes") from None
+    (folder / "calibration.log").write_text(done.stdout + done.stderr)
+    if done.returncode:
+        raise BenchError(f"ngspice exited with {done.returncode} in the calibration run")
+    return read_calibration_log(folder / "calibration.log", vdd)
+
+
+def read_calibration_log(path, vdd, cycles=CAL_CYCLES):
+    """The per-cycle record and the mismatch probes of a co-simulated calibration run."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error}") from None
+    check_log(text)
+    return calibration_record(text, cycles, vdd), read_draws(text)
+
+
+# MAIN
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    record, draws = run_calibration(folder, header, netlist, vdd)
+    cycles, code = search_cycles(record)
+
+    deck = folder / "search.sp"
+    deck.write_text("\n".join(slice_deck(header, netlist, calibration=False)) + "\n")
+    spice = Ngspice(deck, folder / "search.log", folder)
+    try:
+        bench = StaticSlice(spice, vdd)
+        replayed, replayed_draws = bench.replay(record[:cycles[-1] + 1])
+        if not same_draws(draws, replayed_draws):
+            raise BenchError("the calibration and search processes drew different mismatch, "
+                             "so the code found does not belong to this sample")
+        agree = sum(replayed[cycle] == record[cycle]["dec"] for cycle in cycles)
+        offsets, hysteresis = {}, {}
+
+        def measure(trial, center, span):
+            if trial not in offsets:
+                offsets[trial], hysteresis[trial] = bench.offset(trial, center, span)
+            return offsets[trial]
+
+        middle = measure(MID_CODE, 0.0, SEARCH_MV)
+        measure(code, middle - (code - MID_CODE) * NOMINAL_STEP_MV, FAR_MV)
+        upper = middle - measure(MID_CODE + 1, middle - NOMINAL_STEP_MV, NEAR_MV)
+        lower = measure(MID_CODE - 1, middle + upper, NEAR_MV) - middle
+        measure(0, middle + 8 * lower, FAR_MV)
+        measure(1, offsets[0] - lower, NEAR_MV)
+        measure(15, middle - 7 * upper, FAR_MV)
+        measure(14, offsets[15] + upper, NEAR_MV)
+    finally:
+        spice.close()
+
+    # STEPS
+    # step_code7 crosses the MSB and step_code15 is the last step, from 14 to 15
+    steps = {0: offsets[0] - offsets[1], 7: offsets[7] - offsets[8], 8: offsets[8] - offsets[9], 15: offsets[14] - offsets[15]}
+    print(f"draws_agree = {len(DRAW_PROBES)}")
+    print(f"decisions_agree = {agree}")
+    print(f"code = {code}")
+    print(f"untrimmed_mv = {offsets[MID_CODE]:.3f}")
+    print(f"untrimmed_abs_mv = {abs(offsets[MID_CODE]):.3f}")
+    print(f"trimmed_mv = {offsets[code]:.3f}")
+    print(f"trimmed_abs_mv = {abs(offsets[code]):.3f}")
+    print(f"hysteresis_mv = {worst(hysteresis.values()):.3f}")
+    print(f"offset_code0_mv = {offsets[0]:.3f}")
+    print(f"offset_code15_mv = {offsets[15]:.3f}")
+    print(f"step_code0_mv = {steps[0]:.3f}")
+    print(f"step_code7_mv = {steps[7]:.3f}")
+    print(f"step_code8_mv = {steps[8]:.3f}")
+    print(f"step_code15_mv = {steps[15]:.3f}")
+    print(f"range_margin_mv = {range_margin(offsets[0], offsets[15], steps[0], steps[15]):.3f}")
+    print(f"search_runs = {bench.runs}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"offset bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

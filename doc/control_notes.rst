@@ -1,0 +1,539 @@
+Timing, power switch and output gates
+=====================================
+
+The timing block turns the clock pin into the periphery's control lines and holds the cycle's inputs. It runs from the gated VDDP. The power switch gates VDDP from VDD, discharges it in power-down, tells the controller when the periphery may run and forms CLAMP. The output gates force Q and READY low while CLAMP is asserted. The power switch and the output gates run from the always-on VDD.
+
+All figures below are schematic figures from ``signoff sim`` runs of the named bench. The benches are block benches and feed no specification row.
+
+Timing
+------
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ``clk``
+     - in
+     - clock pin, through 500 Ohm in the benches
+   * - ``cs``, ``we``, ``d0`` to ``d15``
+     - in
+     - access, write and data pins, valid from the falling edge to 0.2 ns after the rising edge
+   * - ``cal``, ``rdy``
+     - in
+     - controller outputs, which change only while CLK is low
+   * - ``clki``
+     - out
+     - buffered clock to the decoder's address latches
+   * - ``cclk``
+     - out
+     - controller clock, CLK AND NOT ``rdy``
+   * - ``pcb``, ``eqb``
+     - out
+     - precharge and equalize, active low
+   * - ``wlen``, ``wen``
+     - out
+     - wordline enable and write enable
+   * - ``sae``, ``qen``
+     - out
+     - sense enable and Q latch enable
+   * - ``dr0`` to ``dr15``
+     - out
+     - data for the write drivers
+   * - ``vddp``, ``vss``
+     - supply
+     -
+
+Operation
+~~~~~~~~~
+
+The pin clock drives a small first inverter, which feeds two branches: the internal clock ``ck`` for the gating and ``clki`` for the decoder. The latch clocks ``rck`` and ``rck_b`` are buffered from ``ck``. CS (gated with ``rdy`` and NOT ``cal``), WE and every data bit pass a four-stage input buffer into a transmission-gate latch that is open while CLK is low. Every control is a NAND of ``ck`` with the latched state, so nothing moves while CLK is low and the latched state is stable before the rising edge. We use latches rather than edge flip-flops for two reasons:
+
+- The control lines start from ``ck`` and not from a clock-to-Q delay.
+- The data reach the write drivers before WLEN. With a master-slave flip-flop, ``dr`` settled 0.17 ns after WLEN rose at ss_cold (see the failures below).
+
+For every line that acts while CLK is high, the latch behaves exactly as a rising-edge register. ``dr<i>`` follows D while CLK is low, which the write drivers never see, because ``wen`` and ``wlen`` are low then.
+
+The controls in each kind of cycle are as follows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle
+     - ``pcb``
+     - ``eqb``
+     - ``wlen``
+     - ``sae``
+     - ``qen``
+     - ``wen``
+   * - read
+     - CLK
+     - CLK
+     - CLK, ends at SAE
+     - chain
+     - with SAE
+     - low
+   * - write
+     - CLK
+     - CLK
+     - CLK
+     - low
+     - low
+     - CLK
+   * - calibration
+     - CLK
+     - low
+     - low
+     - chain
+     - low
+     - low
+   * - idle
+     - low
+     - low
+     - low
+     - low
+     - low
+     - low
+
+``sae`` is the NAND of ``ck``, the delayed clock ``ck_late`` and the read-or-calibration flag, so the chain sets its rise and CLK ends it directly. ``qen`` is taken from the first SAE stage, so it rises with SAE. ``wlen`` is gated by ``sae_n``, so it falls as SAE rises in a read.
+
+SAE delay
+~~~~~~~~~
+
+The delay sits in ``timing_sae_chain``. It holds five ``timing_sae_stage`` instances, each an inverter pair of 0.42/0.84 um devices at L = 0.35 um. One stage adds about 0.17 ns at tt, 0.25 ns at ss_cold and 0.13 ns at ff_hot. Stages are added or removed there for coarse steps, and the stage length sets the fine step (at L = 0.25 um a stage is about 0.1 ns at tt, at 0.5 um about 0.3 ns). The chain must stay shorter than the 5 ns low phase.
+
+Sizes
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate
+     - NMOS / PMOS W (um)
+     - Reason
+   * - ``xck0``
+     - 0.84 / 1.68
+     - small load on the pin behind 500 Ohm
+   * - ``xck1`` (``ck``)
+     - 2 / 4
+     - seven gate inputs and the chain
+   * - ``xcki`` (``clki``)
+     - 1 / 2
+     - own branch, so the decoder latches close early
+   * - ``xrckb``, ``xrck``
+     - 1.5 / 3
+     - 18 latch clocks and 12 fF of wire each
+   * - ``xpcb``
+     - 2 / 4
+     - 32 precharge gates and wire
+   * - ``xeqb``
+     - 1 / 2
+     - 16 equalizer gates and wire
+   * - ``xsae``
+     - 6 / 12
+     - 16 isolation pairs, tails and decision gates, about 400 fF
+   * - ``xqen``
+     - 2 / 4
+     - 16 Q latches and wire
+   * - ``xwlen``
+     - 3 / 6
+     - 16 row gates and 32 write-driver gates, about 170 fF
+   * - ``xwen``
+     - 3 / 6
+     - 32 write-driver gates, about 110 fF
+   * - latches and input buffers
+     - 0.42 / 0.84
+     - minimum, off the access path
+
+The lines that cross the 16 columns carry 12 fF each (``cw_pcb``, ``cw_eqb``, ``cw_sae``, ``cw_qen``, ``cw_wen``, ``cw_wlen``, 60 um at 0.2 fF/um). ``cw_rck`` and ``cw_rck_b`` carry 12 fF along the data latches, ``cw_clki`` 10 fF and ``cw_cclk`` 20 fF. The decoder carries its own ``wlen`` wire along the rows.
+
+Results
+~~~~~~~
+
+``benches/timing.sp`` is typed out by ``benches/make_timing_bench.py``. It loads the block with 16 ``column_slice`` instances (25 fF on each bitline, trim code 1000, clamp low), the ``row_decoder`` with 60 fF on each wordline and 10 fF on ``cclk``. It runs idle, calibration, write, read, idle, write, read and idle cycles. Every pin changes 0.2 ns after the clock's 50% point, so every capture is also a hold test. Delays are from the 50% point of the clock pin to the 50% point of the line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (ns)
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - ``clki``
+     - 0.12
+     - 0.17
+     - 0.10
+     - 0.15
+     - 0.12
+   * - ``cclk``
+     - 0.27
+     - 0.38
+     - 0.22
+     - 0.34
+     - 0.25
+   * - ``pcb`` rise / fall
+     - 0.28 / 0.28
+     - 0.38 / 0.39
+     - 0.23 / 0.24
+     - 0.34 / 0.36
+     - 0.26 / 0.26
+   * - ``eqb``
+     - 0.26
+     - 0.36
+     - 0.21
+     - 0.32
+     - 0.23
+   * - ``wlen`` rise (read)
+     - 0.34
+     - 0.46
+     - 0.28
+     - 0.42
+     - 0.31
+   * - ``wlen`` fall in a read (from the rising edge)
+     - 1.38
+     - 1.98
+     - 1.10
+     - 1.83
+     - 1.25
+   * - ``wlen`` fall in a write (from the falling edge)
+     - 0.38
+     - 0.52
+     - 0.32
+     - 0.48
+     - 0.34
+   * - ``sae`` rise, read
+     - 1.37
+     - 1.98
+     - 1.08
+     - 1.85
+     - 1.23
+   * - ``sae`` rise, calibration
+     - 1.37
+     - 1.98
+     - 1.10
+     - 1.85
+     - 1.22
+   * - ``sae`` fall (from the falling edge)
+     - 0.44
+     - 0.59
+     - 0.36
+     - 0.54
+     - 0.40
+   * - ``qen``
+     - 1.36
+     - 1.98
+     - 1.07
+     - 1.82
+     - 1.23
+   * - ``wen`` rise / fall
+     - 0.29 / 0.34
+     - 0.40 / 0.47
+     - 0.23 / 0.28
+     - 0.35 / 0.44
+     - 0.27 / 0.30
+   * - ``dr`` settled ahead of ``wlen``
+     - 4.98
+     - 4.93
+     - 4.99
+     - 4.95
+     - 4.98
+
+At every corner ``capture_errors`` is 0 and ``glitch_v``, the highest level reached by any line that must stay low through a cycle (``cclk`` after READY included), is at most 0.05 V. WLEN reaches the 0.5 ns budget with 0.04 ns to spare at ss_cold. The sf_cold and fs_hot runs came before the ``cclk`` check was added to the bench. Other blocks in the checkout changed between runs, which moved ``sae`` at tt by 0.01 ns.
+
+The bench also prints the VDDP current of the periphery in the first read: 4.2 mA peak and 7.1 pC at tt, 2.9 mA and 6.3 pC at ss_cold, 6.2 mA and 8.1 pC at ff_hot. The bitlines in this bench are equalized, so every VLSA resolves from zero input and conducts through both sides for about a nanosecond. The charge is therefore higher than in a real read, and it is not a read energy figure.
+
+We measured the latch window on the data inputs in a separate sweep of the data edge against the clock edge (16 data pins at once, light loads on the controls). A data change 0.06 ns or more after the clock's 50% point is no longer captured at any of the five corners (0.00 ns is enough at ss_cold), so the 0.2 ns hold window leaves at least 0.14 ns. Setup is 0.05 ns at ss_cold, against the 5 ns given.
+
+Power switch
+------------
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ``pd``
+     - in
+     - power-down pin, active high
+   * - ``settled``
+     - in
+     - controller output from the VDDP domain
+   * - ``vdd``, ``vss``
+     - supply
+     - always-on supply
+   * - ``vddp``
+     - out
+     - gated periphery supply
+   * - ``pgood``
+     - out
+     - controller reset release, active high
+   * - ``clamp``
+     - out
+     - PD OR NOT ``pgood`` OR NOT ``settled``
+
+Operation
+~~~~~~~~~
+
+While PD is high both header stages are off and ``xdischarge`` holds VDDP at VSS. ``pgood`` is low and CLAMP is high.
+
+When PD falls, the discharge device is released and the weak stage turns on, both two gates after the pin. The weak stage charges the domain alone until the VDDP detector trips, at 55 to 70% of VDD. The detector then lets the main gate fall through a slow pull-down, so the main stage turns on over 2.4 to 4.0 ns. ``pgood`` rises once the main gate is near VSS (``main_on``) and the VDD level detector agrees. CLAMP falls when ``settled`` rises.
+
+When PD rises, ``pdb`` lifts the main gate through an 8 um PMOS and the weak gate through the PD buffer. The discharge device turns on only after ``main_off_b`` reports the main gate near VDD, which avoids a path from VDD through the header to VSS.
+
+The VDD level detector covers a slow VDD ramp with PD low, where the header follows VDD and the VDDP test alone would release the reset at a few hundred millivolts. An NMOS diode drops one threshold from VDD, and a skewed inverter senses the result, so ``vdd_ok`` waits for roughly two NMOS thresholds. The detector is cut off by ``xvd_en`` in power-down. Below about 0.5 V of VDD the detector's output is undefined, which is harmless because nothing in the macro runs there.
+
+CLAMP is a NAND3 of ``pdb``, ``pgood`` and ``settled`` with two inverters after it. ``settled`` may float while VDDP is off, but ``pdb`` low holds the NMOS stack open, so no level on ``settled`` can draw current or release CLAMP.
+
+Gated domain
+~~~~~~~~~~~~
+
+We estimate the gated domain at 3 pF that sits directly on VDDP (wells, logic nodes, the VDDP grid) and 2.5 pF of bitlines and sense nodes behind the precharge and isolation devices of 16 columns, which we model as 150 Ohm in series. The read stand-in in ``benches/power_up.sp`` draws 4 mA for 0.2 ns at SAE and 8 mA falling over 1.5 ns at precharge (6.4 pC). Its peak is above the 6.2 mA that the timing bench draws at ff_hot, and its charge is close to that bench's figures.
+
+Sizes
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type, W / L (um)
+     - Reason
+   * - ``xmain``
+     - pfet_01v8_hvt, 1000 / 0.15, 100 fingers
+     - hvt because the kit's 0.15 um ``pfet_01v8`` leaks 9 to 57 nA/um at ff_hot against 6 to 95 pA/um for hvt; about 5 Ohm at ss_cold, so the read droop stays near 40 mV
+   * - ``xweak``
+     - pfet_01v8_hvt, 12 / 0.15
+     - 0.8 to 2.2 mA of charging current
+   * - ``xdischarge``
+     - nfet_01v8, 4 / 0.15
+     - VDDP below 0.1 V in under 10 ns
+   * - ``xmg_na``, ``xmg_nb``
+     - nfet_01v8, 2 / 0.15
+     - slow main gate fall sets the main stage turn-on
+   * - ``xmg_pa``
+     - pfet_01v8, 8 / 0.15
+     - fast main stage turn-off on PD
+   * - ``xvl_p``, ``xvl_n``
+     - 1 / 0.15 against 0.42 / 2
+     - VDDP detector skewed high
+   * - ``xvd_dio``, ``xvd_sn``, ``xvd_sp``
+     - 6 / 0.5, 2 / 0.5, 0.84 / 0.5
+     - VDD level detector
+   * - ``xvd_la``, ``xvd_lb``
+     - nfet_01v8, 0.84 / 15 each
+     - load, which keeps the switch at 3.5 to 5.6 uA while on
+
+Every PMOS that is off in power-down is hvt or at least 0.35 um long. Long devices are at least 0.84 um wide and at most 15 um long, because narrower or longer ones hit a model parameter check at ss_cold (see the failures below).
+
+Results
+~~~~~~~
+
+``benches/power_up.sp`` wakes the switch from VDDP at 0 V, applies ``settled``, draws the read stand-in and powers down again, with VDD fed through 0.5 Ohm. A second instance sees VDD ramp from 0 V over 10 us with PD low. Times are from the 50% point of the PD pin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - VDDP to 90% of VDD (ns)
+     - 6.4
+     - 10.5
+     - 6.2
+     - 9.4
+     - 5.6
+   * - PD to ``pgood`` (ns)
+     - 8.1
+     - 12.8
+     - 7.8
+     - 11.3
+     - 7.5
+   * - VDDP at ``pgood`` (% of VDD)
+     - 99.97
+     - 99.99
+     - 99.94
+     - 99.97
+     - 99.94
+   * - detector trip (% of VDD)
+     - 63
+     - 61
+     - 71
+     - 56
+     - 71
+   * - weak stage current (mA)
+     - 1.6
+     - 0.9
+     - 1.9
+     - 0.8
+     - 2.2
+   * - inrush peak, main stage on (mA)
+     - 5.0
+     - 2.9
+     - 5.4
+     - 5.8
+     - 4.0
+   * - read droop of VDDP (mV)
+     - 32
+     - 40
+     - 29
+     - 41
+     - 29
+   * - ``settled`` to CLAMP low (ns)
+     - 0.25
+     - 0.31
+     - 0.23
+     - 0.27
+     - 0.25
+   * - PD to CLAMP high (ns)
+     - 0.29
+     - 0.46
+     - 0.22
+     - 0.45
+     - 0.23
+   * - PD to ``pgood`` low (ns)
+     - 0.49
+     - 0.68
+     - 0.39
+     - 0.58
+     - 0.49
+   * - PD to VDDP below 0.1 V (ns)
+     - 8.3
+     - 9.5
+     - 7.6
+     - 8.3
+     - 8.6
+   * - VDD at ``pgood`` on the slow ramp (V)
+     - 1.13
+     - 1.36
+     - 0.76
+     - 1.28
+     - 1.15
+   * - highest ``pgood`` before that, from VDD = 0.6 V (V)
+     - 0.0001
+     - 0.022
+     - 0.0000
+     - 0.021
+     - 0.017
+
+Through the read stand-in ``pgood`` stays within 4 mV of VDD and CLAMP below 0.3 mV at every corner. ``pgood`` comes within the 2-cycle (20 ns) wake-up budget with 7 ns to spare at ss_cold.
+
+Output gate
+-----------
+
+``iso_gate`` is a NAND of ``a`` and the complement of ``clamp``, followed by an inverter into the pin. With ``clamp`` high the NMOS stack of the NAND is open at its foot, so a floating ``a`` draws no current and ``y`` is held low. The PMOS devices that are off in power-down (the clamp inverter and the output pull-up) are hvt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - NMOS / PMOS W (um), L = 0.15 um
+     - Reason
+   * - clamp inverter
+     - 0.42 / 0.42 hvt
+     - one gate load, hvt for leakage
+   * - NAND, ``a`` side
+     - 0.84 / 0.64
+     - about 2 fF on ``a``
+   * - NAND, ``clamp_b`` side
+     - 0.84 / 0.64
+     - matches the ``a`` side
+   * - output inverter
+     - 0.84 / 1.68 hvt
+     - 10 fF pin
+
+``benches/iso_gate.sp`` drives ``a`` from an inverter sized as the VLSA's Q driver and loads ``y`` with 10 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (ns)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``a`` to ``y``, rise / fall
+     - 0.11 / 0.11
+     - 0.17 / 0.17
+     - 0.09 / 0.09
+   * - ``y`` edge 20 to 80%, rise / fall
+     - 0.073 / 0.045
+     - 0.122 / 0.058
+     - 0.063 / 0.038
+   * - ``clamp`` pin to ``y`` low
+     - 0.18
+     - 0.28
+     - 0.13
+
+Power-down current
+------------------
+
+``benches/switch_leak.sp`` holds PD high with VDDP discharged, ``settled`` at half of VDD and the inputs of the 17 output gates at 0 V, and averages the VDD current from 1.5 to 2 us of a transient. One more gate with its input at half of VDD shows the floating case.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (nA)
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - power switch
+     - 0.12
+     - 0.04
+     - 6.6
+     - 0.05
+     - 6.1
+   * - 17 output gates
+     - 0.15
+     - 0.10
+     - 1.0
+     - 0.10
+     - 1.4
+   * - total
+     - 0.27
+     - 0.14
+     - 7.6
+     - 0.15
+     - 7.4
+   * - one gate with its input at half of VDD
+     - 0.010
+     - 0.007
+     - 0.069
+     - 0.007
+     - 0.082
+
+At ff_hot the switch and the output gates draw 7.6 nA, against the 0.6 uA that the budget gives the header, the always-on gates and the detector. Most of it is the main header's off current.
+
+Design failures
+---------------
+
+- **VDD detector too high.** The first detector stacked a PMOS diode and an NMOS sense, two thresholds of different types. It tripped at 1.5 V at tt and above 1.62 V at ss_cold, so ``pgood`` could never rise there. We replaced it with an NMOS diode and a skewed inverter, which trips between 0.76 V (ff_hot) and 1.36 V (ss_cold).
+- **Detector in weak inversion.** An NMOS sense against a long PMOS load lost to its own leakage at low VDD, and ``vdd_ok`` was high from 0.72 to 0.93 V on the slow ramp at tt. A CMOS inverter whose PMOS gate follows the diode node fixed it, and ``pgood`` now stays below 0.03 V from VDD = 0.6 V up to its threshold.
+- **Model check at ss_cold.** ``pfet_01v8_hvt`` at W = 0.42 um with L = 0.5 um or L of 8 um and more, and ``nfet_01v8`` and ``pfet_01v8`` at 0.42 / 20 um, stop ngspice at ss with a negative ``Pclm``. Long devices are now 0.84 um wide and at most 15 um long.
+- **SAE chain too long.** With L = 1 um the chain took 5.8 ns at tt, longer than the low phase, and the first timing run stopped with a time step too small inside the chain. We did not isolate that stop. With five stages at L = 0.35 um the runs complete at every corner.
+- **Data after WLEN.** With master-slave flip-flops ``dr`` settled 0.06 ns after WLEN rose at ff_hot and 0.17 ns after at ss_cold, so a write driver could pull the old data's bitline at the start of a write. ``dr`` now comes from a latch that is open while CLK is low, and it settles about 5 ns before WLEN.
+- **Hold margin.** With two input buffer stages a data change up to 0.08 ns after the clock edge was still captured, which left about 0.11 ns of the 0.2 ns hold window. Four stages leave at least 0.14 ns at every corner.
+- **SAE behind QEN.** When the VLSA's isolation devices grew to 6 um, SAE rose 0.08 to 0.12 ns after QEN at ff_hot and sf_cold. The SAE driver went from 4 / 8 um to 6 / 12 um, and SAE now rises within 0.04 ns of QEN.
+- **Bench run time.** The first timing bench took 7.5 minutes at tt, because a 2 ps print step also capped the time step. With a 10 ps step and a 50 ps cap it takes about 2.3 minutes.
+
+Open items
+----------
+
+- The VDD threshold of ``pgood`` spreads from 0.76 V at ff_hot to 1.36 V at ss_cold. On a slow VDD ramp with PD low the controller will therefore calibrate at that voltage and not at the final VDD. Only a new PD pulse or a recalibration after the ramp would fix that.
+- The domain capacitance, the read stand-in and the main header size are estimates. The macro benches should confirm the droop and the discharge time on the real domain.
+- The wake-up and droop figures rest on the load model in ``benches/power_up.sp``, not on the macro.
+- The timing bench loads the block with the current ``column_slice`` and ``row_decoder``, so its figures move when those change.
+- CLAMP's own wire is in the top level (``cw_clamp``), and the power switch adds none.

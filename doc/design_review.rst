@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the specification and the plan and worked concrete cases through it by hand. A second reading of the plan added the cases R1 to R5. Each case below held against the plan as it then stood. The fix is in the design from its first cut, and the last column names the bench or row that covers it. A row that is not built yet is named by its entry in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 9 30 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Write of word 15, then at once a read of word 0, at ss_cold. A two-device write driver gated by registered WE and D keeps pulling for about 0.3 ns after precharge has ended, and drags a bitline and its sense node down by about 0.4 V, so columns 0 and 15 read wrong.
+     - serious
+     - Three-device stack gated by D, WE and WLEN, so the driver conducts only inside the wordline window.
+     - march (``function``, ``function_typical``): write of word 15 followed by a read of word 0.
+   * - 2
+     - A SAR that sees only signs stops on one side of zero. With a 4 mV step and +11.9 mV untrimmed it keeps 1010 and leaves +3.9 mV, where 1011 would leave -0.1 mV.
+     - serious
+     - A half unit (two units in series) is switched onto SNB during calibration, so every decision tests the trial code less half a step and the search ends on the nearest code.
+     - offset (``offset_after_trim`` at every corner, 30 samples).
+   * - 3
+     - The correctable range is -8 to +7 steps and the code-dependent node capacitance compresses its top. With a 2.5 mV step and 8 mV sigma, one sample in 30 falls outside in about half of all runs, and the unit MIM moves by -25% to +31% over the cap corners.
+     - serious
+     - Untrimmed sigma at most 6 mV, a step of 3 to 4 mV at every corner and code, a fixed balanced MIM on each node so that C_unit / C_node tracks, and the step measured at codes 0, 8 and 15.
+     - offset (``trim_range`` and ``offset_after_trim`` at every corner, 30 samples).
+   * - 4
+     - The yield model lumped the sense node into the bitline although it sits behind the isolation device. With 2 kOhm, 80 fF and 0.8 ns from wordline to SAE the lumped model errs by -13%, and by -22% at 0.4 ns.
+     - moderate
+     - Isolation sized for R times C_node under a tenth of the wordline-to-SAE time, and a two-node model with the measured isolation resistance and a start time taken at the wordline threshold.
+     - Not built yet: ``kimtrimsram:spec:model_agreement``.
+   * - 5
+     - The wordline stayed on for all of CLK high, so every bitline swung fully (1.6 pJ a read), and the winning node's dip (about 0.7 pJ) was not in the budget. The energy margin fell from 2.6 pJ to about 0.5 pJ.
+     - moderate
+     - SAE ends WLEN in reads, and the budget counts the dip.
+     - march (``read_energy`` at tt).
+   * - 6
+     - PD was the controller's only reset. On a cold wake the flip-flops came up arbitrary, a SETTLED that came up high released the clamps while the decoder was unreset, and READY could come up set and skip calibration.
+     - serious
+     - An always-on power-good detector on VDDP holds the controller in reset, CLAMP is PD or not PGOOD or not SETTLED, and the settle count starts after PGOOD.
+     - wake (``retention``, ``wake_to_read``), with the controller's registers scrambled while VDDP is down.
+   * - 7
+     - The wake bench's power-down lasted about 100 ns, while VDDP falls by leakage alone over microseconds or more. VDDP stayed up, the registers kept their state, and the rows passed without testing a cold wake.
+     - serious
+     - A discharge NMOS on VDDP driven by PD, the clock stopped in power-down, and VDDP at release printed and held below 0.1 V.
+     - wake (``vddp_at_release``, project row), standby (``power_down_current``).
+   * - 8
+     - Nothing tied the RTL's calibration to the transistor trim. With keep and clear swapped in the RTL the codes run to 0000 or 1111, yet the large read differential still reads every bit, so every row passed.
+     - serious
+     - The offset rows judge the code that the co-simulated controller finds on the slice, and the macro benches print every column's code, held by project rows within one of each other and clear of 0 and 15.
+     - offset rows, and the project rows ``trim_code_*`` on march and wake.
+   * - 9
+     - SAE fired on every edge, so an idle cycle after a read replaced Q by the columns' residual signs, and a write or calibration cycle overwrote Q. Each idle cycle also cost about 4 pJ.
+     - moderate
+     - SAE fires only in read and calibration cycles, the controller reads a tap on the decision latch, and the Q latch opens only in reads.
+     - march: idle cycles with CS low, and Q checked after them (``function``).
+   * - 10
+     - The access budget gave 0.4 ns to the clock buffer and input register, but a registered address alone costs 0.64 to 0.75 ns at ss, 1.60 V, -40 C. The margin fell from 1.3 ns to about 0.6 ns.
+     - moderate
+     - The address latches are transparent while CLK is low, so the decoder settles before the edge and only WLEN waits for it.
+     - march (``access_time`` at every corner).
+   * - R1
+     - The controller updated each trial code at the rising edge that also fires the sense amplifier. At ss_cold the code would arrive about 1.5 ns after the edge, with precharge already off, and switching 8 units would disturb the sense node by 100 mV or more with only 0.3 ns left to settle. Co-simulated RTL has no routed delay, so no bench would see it.
+     - serious
+     - The controller acts on the falling edge, so codes, CAL and the half unit settle during precharge. The co-simulation delays every controller output by 2 ns as a stand-in for the routed clock-to-output delay. Constraining these outputs in the flow is left to the flow.
+     - offset (trim found with the delayed outputs). The flow constraint is not built yet: ``kimtrimsram:spec:controller_slack_slow``.
+   * - R2
+     - A host that holds CS and WE high while it waits for READY. The clamps open at SETTLED, before calibration, and in the cycle between calibration and READY nothing kept the write off, so a retained word was lost.
+     - serious
+     - CS is ANDed with READY ahead of the CS register, so an access counts only if READY was high before the edge. READY rises in the same falling edge that ends calibration.
+     - wake: the host holds writes of inverse data from release until it sees READY (``retention``).
+   * - R3
+     - VDD ramps from 0 V over 10 us with PD low. The header follows, the ratio test of the power-good detector passes at a few hundred millivolts, and the controller leaves reset before its flip-flops can work.
+     - serious
+     - The power-good detector also holds PGOOD low until VDD itself is high enough for the logic.
+     - power_up block bench (VDD ramp with PD low).
+   * - R4
+     - Write word 3, then access word 9. The address latches open at the falling edge while WLEN of the write is still high, so row 9 opens with word 3's data on the bitlines. Writing the pattern in address order hides it.
+     - serious
+     - The address latches open only while CLK is low and WLEN has fallen at the far end of its wire.
+     - march: write of word 3, an idle cycle presenting address 9, then reads of words 9 and 3 (``function``).
+   * - R5
+     - The controller is clocked in every read after READY. About 75 flip-flops at 30 fJ each add about 2.3 pJ a read, and the co-simulated RTL draws no current, so ``read_energy`` would report about 7.9 pJ against a true 10.2 pJ.
+     - moderate
+     - The controller's clock is gated by its own READY, which changes only while CLK is low. What it still draws (leakage) is to be taken from the routed netlist's power report.
+     - march (``read_energy``, transistors only). The controller's share is not built yet: ``kimtrimsram:spec:controller_route``.

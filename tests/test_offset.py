@@ -1,0 +1,173 @@
+import math
+from pathlib import Path
+
+import pytest
+
+import offset
+
+CASES = Path(__file__).resolve().parent / "cases"
+VDD = 1.8
+CASE_VDD = 1.98             # the logs in cases/ come from an ff_hot run
+
+
+# SYNTHETIC SLICES
+
+def slice_with(offset_mv, hysteresis_mv=0.0):
+    """decide_after for a slice that reads 1 above its threshold, which moves away from the preset datum."""
+    def decide_after(preset_mv, test_mv):
+        offset.check_preset(preset_mv, int(preset_mv > offset_mv))
+        threshold = offset_mv + (hysteresis_mv / 2 if preset_mv < 0 else -hysteresis_mv / 2)
+        return int(test_mv > threshold)
+    return decide_after
+
+
+def pins_slice(offset_mv, swapped=False, mirrored=False):
+    """decide_after through the bench's own bitline levels, for a slice deciding on its pins."""
+    def read(bl, blb):
+        if swapped or mirrored:
+            bl, blb = blb, bl
+        decision = int((bl - blb) * 1000 > offset_mv)
+        return 1 - decision if mirrored else decision
+
+    def decide_after(preset_mv, test_mv):
+        offset.check_preset(preset_mv, read(*offset.bitline_levels(VDD, preset_mv / 1000)))
+        return read(*offset.bitline_levels(VDD, test_mv / 1000))
+    return decide_after
+
+
+# KNOWN ANSWERS
+
+@pytest.mark.parametrize("true_mv", [3.7, -11.3, 0.06, 27.9])
+def test_offset_known_answer(true_mv):
+    measured, hysteresis = offset.measure_offset(slice_with(true_mv))
+    assert abs(measured - true_mv) <= offset.RESOLUTION_MV / 2
+    assert abs(hysteresis) <= offset.RESOLUTION_MV
+
+
+def test_offset_and_hysteresis_from_both_sides():
+    measured, hysteresis = offset.measure_offset(slice_with(-4.2, hysteresis_mv=1.5))
+    assert abs(measured + 4.2) <= offset.RESOLUTION_MV / 2
+    assert abs(hysteresis - 1.5) <= offset.RESOLUTION_MV
+
+
+def test_offset_through_bitline_levels():
+    measured, _ = offset.measure_offset(pins_slice(5.1))
+    assert abs(measured - 5.1) <= offset.RESOLUTION_MV / 2
+
+
+def test_predicted_window_that_misses_falls_back():
+    measured, _ = offset.measure_offset(slice_with(-20.4), center=10.0, span=offset.NEAR_MV)
+    assert abs(measured + 20.4) <= offset.RESOLUTION_MV / 2
+
+
+def test_threshold_outside_window_raises():
+    with pytest.raises(offset.OutOfWindow):
+        offset.find_threshold(lambda test: int(test > 80.0), -64.0, 64.0)
+    with pytest.raises(offset.OutOfWindow):
+        offset.find_threshold(lambda test: int(test > -70.0), -64.0, 64.0)
+
+
+def test_bitline_levels_lower_one_side():
+    assert offset.bitline_levels(VDD, 0.010) == pytest.approx((1.8, 1.79))
+    assert offset.bitline_levels(VDD, -0.010) == pytest.approx((1.79, 1.8))
+
+
+# SWAPPED BL AND BLB
+
+def test_mirrored_slice_shows_opposite_sign():
+    straight, _ = offset.measure_offset(pins_slice(6.4))
+    mirrored, _ = offset.measure_offset(pins_slice(6.4, mirrored=True))
+    assert abs(straight - 6.4) <= offset.RESOLUTION_MV / 2
+    assert abs(mirrored + 6.4) <= offset.RESOLUTION_MV / 2
+
+
+def test_swapped_bitlines_raise():
+    with pytest.raises(offset.BenchError, match="swapped"):
+        offset.measure_offset(pins_slice(6.4, swapped=True))
+
+
+# WORST OF
+
+def test_range_margin_takes_the_low_end_when_it_is_closer():
+    assert offset.range_margin(4.0, -30.0, 4.0, 3.0) == pytest.approx(6.0)
+
+
+def test_range_margin_takes_the_high_end_when_it_is_closer():
+    assert offset.range_margin(30.0, -4.0, 4.0, 3.0) == pytest.approx(5.5)
+
+
+def test_range_margin_negative_outside_the_range():
+    assert offset.range_margin(-5.0, -40.0, 4.0, 3.0) == pytest.approx(-3.0)
+
+
+@pytest.mark.parametrize("values, expected", [([0.125, -0.5, 0.25], -0.5), ([-0.5, 0.125, 0.25], -0.5),
+                                              ([0.75, -0.25], 0.75), ([-0.25, 0.75], 0.75)])
+def test_worst_keeps_sign_of_largest_magnitude(values, expected):
+    assert offset.worst(values) == expected
+
+
+# CALIBRATION LOG
+
+def test_calibration_log_gives_code_and_draws():
+    record, draws = offset.read_calibration_log(CASES / "offset_calibration.log", CASE_VDD)
+    cycles, code = offset.search_cycles(record)
+    assert cycles == [4, 5, 6, 7]
+    assert [record[cycle]["dec"] for cycle in cycles] == [1, 0, 0, 0]
+    assert code == 7
+    assert len(draws) == len(offset.DRAW_PROBES)
+    assert all(math.isfinite(value) for value in draws)
+
+
+@pytest.mark.parametrize("name", ["offset_calibration_garbled.log", "offset_calibration_cut.log",
+                                  "offset_calibration_error.log", "offset_missing.log"])
+def test_bad_calibration_log_raises(name):
+    with pytest.raises(offset.BenchError):
+        offset.read_calibration_log(CASES / name, CASE_VDD)
+
+
+def test_calibration_without_ready_raises():
+    record, _ = offset.read_calibration_log(CASES / "offset_calibration_no_ready.log", CASE_VDD)
+    with pytest.raises(offset.BenchError, match="READY"):
+        offset.search_cycles(record)
+
+
+def test_different_draws_are_caught():
+    _, draws = offset.read_calibration_log(CASES / "offset_calibration.log", CASE_VDD)
+    assert offset.same_draws(draws, list(draws))
+    assert not offset.same_draws(draws, draws[:-1] + [draws[-1] * 1.001])
+    assert not offset.same_draws(draws, draws[:-1])
+
+
+# SEARCH LOG
+
+def test_search_step_log_gives_decisions():
+    text = (CASES / "offset_search_step.log").read_text()
+    offset.check_log(text)
+    values = offset.read_figures(text, ["sample_0", "sample_1"])
+    assert [offset.decision_level(values[name], CASE_VDD) for name in ("sample_0", "sample_1")] == [0, 1]
+
+
+def test_failed_measure_in_search_log_raises():
+    with pytest.raises(offset.BenchError):
+        offset.check_log((CASES / "offset_search_failed.log").read_text())
+
+
+@pytest.mark.parametrize("text", ["", "sample_0 = \n", "sample_0 = nan\n", "sample_0 = 1.8\nsample_0 = 0\n", "sample_0 = 1.8e\n"])
+def test_garbled_figures_raise(text):
+    with pytest.raises(offset.BenchError):
+        offset.read_figures(text, ["sample_0"])
+
+
+def test_schedule_holds_each_level_through_its_cycle():
+    levels = [0, 1, 1, 0]
+    points = [float(word) for word in offset.schedule(levels, VDD).split()]
+    times, volts = points[0::2], points[1::2]
+    for cycle, level in enumerate(levels):
+        assert abs(float(_interpolate(times, volts, offset.cycle_sample_time(cycle))) - level * VDD) < 1e-9
+
+
+def _interpolate(times, volts, at):
+    for (t0, v0), (t1, v1) in zip(zip(times, volts), zip(times[1:], volts[1:])):
+        if t0 <= at <= t1:
+            return v0 + (v1 - v0) * (at - t0) / (t1 - t0) if t1 > t0 else v1
+    return volts[-1]
