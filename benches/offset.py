@@ -46,7 +46,7 @@ DRAW_PROBES = [
     "@m.xslice.xsa.xp_sn.msky130_fd_pr__pfet_01v8[delvto]",
     "@m.xslice.xsa.xp_snb.msky130_fd_pr__pfet_01v8[delvto]",
     "@c.xslice.xtrim_sn.xc3_7.c1[capacitance]",
-    "@c.xslice.xfix_snb_0.c1[capacitance]",
+    "@c.xslice.xtrim_snb.xc0_0.c1[capacitance]",
     "@m.xslice.xdb_p.msky130_fd_pr__pfet_01v8[delvto]",
 ]
 

@@ -1,7 +1,9 @@
 Sense path and trim
 ===================
 
-Every column ends in a column slice: a PMOS precharge and equalizer, a voltage-latch sense amplifier (VLSA) with a decision latch and a Q latch, two 4-bit MIM trim banks on the sense nodes, a half unit for calibration, the write driver and the buffers for the trim code, CALH and D. All of it runs from VDDP. The bank on SN follows the controller's code, the bank on SNB is held at 1000, and a higher code puts more capacitance on SN, which moves the decision at zero input towards ``dec`` = 1. We checked the sense in the offset bench: the offset falls by 2.5 to 4.8 mV for every code step at every corner.
+Every column ends in a column slice: a PMOS precharge and equalizer, a voltage-latch sense amplifier (VLSA) with a decision latch and a Q latch, two 4-bit MIM trim banks on the sense nodes, a half unit for calibration, the write driver and the buffers for the trim code, CALH and D. All of it runs from VDDP. The bank on SN follows the controller's code, the bank on SNB is held at 1000, and a higher code puts more capacitance on SN, which moves the decision at zero input towards ``dec`` = 1. We checked the sense in the offset bench: the offset falls by 2.4 to 5.4 mV for every code step at every corner.
+
+The slice was sized a second time to cut the read energy. A read now draws 0.35 pJ a column at tt against 0.54 pJ before, and the march reads a word for 7.83 pJ.
 
 Ports
 -----
@@ -36,43 +38,94 @@ The PMOS isolation devices let SN and SNB follow the bitlines while SAE is low. 
      - W / L (um)
      - Reason
    * - isolation ``xiso_sn``, ``xiso_snb``
-     - 5.5 / 0.15
-     - Ron times the node is 41 ps at tt and 59 ps at ss_cold, under a tenth of the 0.8 ns from wordline to SAE.
+     - 4 / 0.15
+     - The node settles to a bitline step in 49 ps at tt and 69 ps at ss_cold, slightly faster than with 5.5 um on the old node. A wider device adds SAE load and channel charge in every cycle.
    * - NMOS pair ``xn_sn``, ``xn_snb``
-     - 12 / 0.3
-     - 3.6 um^2 of gate for an untrimmed sigma of 3.4 mV (tt, 30 samples). The width keeps the pair near moderate inversion, so I/gm and the step per trim unit stay small.
+     - 6 / 0.3
+     - 1.8 um^2 of gate for an untrimmed sigma of 4.9 mV (tt, 30 samples), under the 6 mV that the trim range allows. The gate is the largest device share of the node.
    * - PMOS pair ``xp_sn``, ``xp_snb``
-     - 2 / 0.3
-     - They turn on only after the NMOS pair has decided, so their mismatch enters attenuated.
+     - 1 / 0.3
+     - They turn on only after the NMOS pair has decided, so their mismatch enters attenuated. 1 um restores the winner's dip with less load on the node.
    * - tail ``xtail``
-     - 1.2 / 0.15
-     - A weak tail sets the pair's current density and with it the trim step.
+     - 0.5 / 0.15
+     - A weak tail keeps the smaller pair at a low I/gm, which holds the step at code 8 near 3.2 mV on a node without fixed MIM.
    * - sense inverters
      - 0.84 N, 0.42 P
-     - Switching point near 0.7 V, under the dip of the winning node.
+     - Switching point near 0.7 V, under the winner's lowest point (1.27 V in calibration at tt).
+   * - decision and Q latch gates
+     - 0.42 N and P, 0.63 N in the three-high stacks
+     - Their gates toggle in every read. SAE to Q stays at 0.59 ns at tt and 1.06 ns at ss_cold.
    * - Q driver
      - 0.84 N, 1.68 P
      - Drives the iso gate input and its wire.
 
-All other gates are minimum logic.
-
 Trim banks and half unit
 ------------------------
 
-A bank unit is a 1.1 um square ``cap_mim_m3_1`` (3.1 fF nominal) from the node to its own bottom plate, with a minimum NMOS from the plate to VSS and a minimum PMOS from the plate back to the node, both gated by the code bit. A weight of 2, 4 or 8 is that many unit cells with their gates tied, so the off-state parasitics scale exactly with the weight. An off unit has its plate held at the node by the PMOS, whose body is the node itself, so the plate neither floats nor clamps on a junction.
+A bank unit is a 1 um square ``cap_mim_m3_1`` (2.65 fF nominal, the kit's smallest) from the node to its own bottom plate, with a minimum NMOS from the plate to VSS and a minimum PMOS from the plate back to the node, both gated by the code bit. A weight of 2, 4 or 8 is that many unit cells with their gates tied, so the off-state parasitics scale exactly with the weight. An off unit has its plate held at the node by the PMOS, whose body is the node itself, so the plate neither floats nor clamps on a junction.
 
-The half unit is two 1.13 um MIMs in series on SNB, with the same unit cell at the bottom, switched on by CALH. A keeper PMOS, off, gives the middle node a DC path referred to SNB. An identical half unit on SN stays off, so the nodes balance in reads. The off-state parasitics of a unit (mostly the channel of the restore PMOS) make its step smaller than its MIM, so two MIMs of the unit's size in series move more than half a step. We set the sizes by simulation: with 1 um everywhere the half unit moved 0.6 of a step, and with 1.1 um units a 1.1 um half pair moved 0.47 and a 1.3 um pair 0.67 of a step.
+The half unit is two 1.03 um MIMs in series on SNB, with the same unit cell at the bottom, switched on by CALH. A keeper PMOS, off, gives the middle node a DC path referred to SNB. An identical half unit on SN stays off, so the nodes balance in reads. The off-state parasitics of a unit make its step smaller than its MIM, so the pair is a little larger than half a unit. With 1 um units a 1.03 um pair moves the offset by 0.46 to 0.52 of the step at code 8 (table in the results).
 
-Each node also carries four fixed 1.1 um MIM units, so the banks and the fixed units make about half of the node. The rest is device and wire capacitance. With ideal node capacitors, an early sizing of the latch gave a step 19% lower at ss_cold and 20% higher at ff_hot than at tt, because its I/gm moves that way. The MIM is high at ss_cold and low at ff_hot, so the two partly cancel, and the step at code 8 now spans 2.8 to 3.6 mV over the five corners.
+The nodes carry no fixed MIM. The four fixed units that each node held before were a third of the node's MIM and made the step follow the MIM corner less. Without them the step at code 8 still spans only 3.1 to 3.3 mV over the five corners without mismatch, because the MIM is high at ss_cold and low at ff_hot, which partly cancels the latch's I/gm. The price is a stronger dependence on the code, since the bank is now a larger part of SN.
 
-The bank buffers in the slice grow with the weight (0.42 um of NMOS per unit of weight), and the SNB bank is held at 1000 through the same buffers, so every gate line moves alike while the node falls.
+The bank buffers in the slice grow with the weight (0.42 um of NMOS per unit of weight), and the SNB bank is held at 1000 through the same buffers, so every gate line moves alike while the node falls. Note that the restore PMOS of an on unit couples the node into its code line through gate and well, so the code buffers draw about 0.02 pJ a read at tt.
 
 Write driver and precharge
 --------------------------
 
-Each side of the write driver is a stack of three 2 um NMOS from the bitline to VSS: WEN next to the bitline, then the data gate, then WLEN. WEN is low in reads, so the inner nodes never share charge with a bitline. The driver pulls the bitline to 1 mV at sf_cold within the write window, with the sense node following through the isolation device.
+Each side of the write driver is a stack of three 2 um NMOS from the bitline to VSS: WEN next to the bitline, then the data gate, then WLEN. WEN is low in reads, so the inner nodes never share charge with a bitline. The driver pulls the bitline to 2 mV or less within the write window at every corner, with the sense node following through the isolation device.
 
 The precharge devices are 1 um PMOS and the equalizer 0.6 um. The equalizer holds the pair together through a calibration SAE.
+
+Energy
+------
+
+The sense node is the largest load. We measure it by stepping both bitlines by 10 mV with the precharge off and SAE low and subtracting the charge with SAE high. It is 57 fF at tt and 64 fF at ss_cold, against 83 fF and 95 fF with the previous sizes. The loser swings fully in every read and calibration cycle, and the winner dips and is restored.
+
+``benches/slice_energy.sp`` runs the array's column with the slice: two calibration cycles, a read of '0', a read of '1', a write and an idle cycle, with the macro's control timing at tt. The slice has its own VDDP source, and each control pin its own source through 500 Ohm. A pin is charged with the charge that flows into it times VDD, as its CMOS driver would draw. The precharge and latch shares are integrated from device currents, so they need the schematic. The write and idle cycles are printed for reference. The read of '1' costs more because the Q latch and ``dec`` toggle.
+
+.. list-table:: slice_energy, tt, pJ per column and cycle
+   :header-rows: 1
+
+   * - Figure
+     - previous sizes
+     - this design
+   * - ``calibration_pj``
+     - 0.565
+     - 0.354
+   * - ``read_pj``
+     - 0.545
+     - 0.351
+   * - ``read_one_pj``
+     - 0.653
+     - 0.438
+   * - ``write_pj``
+     - 0.405
+     - 0.341
+   * - ``read_precharge_pj`` (loser node, bitline, isolation channel)
+     - 0.319
+     - 0.219
+   * - ``read_latch_pj`` (winner's dip and crowbar)
+     - 0.080
+     - 0.035
+   * - ``read_logic_pj`` (rest of VDDP: sense inverters, latches, code buffers)
+     - 0.048
+     - 0.027
+   * - ``read_sae_pj``
+     - 0.057
+     - 0.037
+   * - ``read_controls_pj`` (PCB, EQB, QEN, WLEN, WEN)
+     - 0.040
+     - 0.033
+
+With this design ``read_pj`` is 0.291 at ss_cold, 0.272 at sf_cold, 0.441 at ff_hot and 0.458 at fs_hot, and ``calibration_pj`` is 0.289, 0.267, 0.462 and 0.475. The SAE charge per column fell from 32 fC to 21 fC (about 11.5 fF at tt).
+
+The cuts, each measured in this bench at tt with the nominal offset bench beside it:
+
+- The pair went from 12 to 6 um and the tail from 1.2 to 0.5 um, about 0.08 pJ a read.
+- The fixed MIM units went, the units shrank to 1 um and the isolation devices to 4 um, about 0.07 pJ.
+- The PMOS pair went from 2 to 1 um, under 0.01 pJ.
+- The decision and Q latch gates went to minimum, about 0.035 pJ.
 
 Offset bench
 ------------
@@ -80,16 +133,16 @@ Offset bench
 ``benches/offset.py`` is a command bench. It drives the slice's bitlines from sources through 1 kOhm and 24 fF, which stand for the column, loads ``q`` with 6 fF and ``dec`` with 10 fF, and brings every control through 500 Ohm with 100 to 150 ps edges. SAE fires 1.3 ns after the rising edge. Each run has two processes that include the same header and netlist in the same order, so they draw the same mismatch.
 
 - The calibration process co-simulates the controller RTL (``benches/offset_cosim.sv`` around ``kimtrimsram_ctrl`` with one column) through ``d_cosim`` and Icarus in one transient of 14 cycles, with 2 ns of clock-to-output delay in the wrapper. The bench gates PCB, EQB and SAE with the controller's CAL, as the timing block does, and records CAL, CALH, the code and ``dec`` in every cycle.
-- The search process keeps ngspice open in pipe mode and alters PWL sources between short transients. It first replays the calibration from PWL sources, then compares eight instance parameters that carry the mismatch draw with those of the calibration process, and stops with an error if any differs. It prints how many of the four decisions came out the same (``decisions_agree``). A decision within numerical noise of its threshold can differ between the processes, which happened in one of 50 samples (ss_cold).
+- The search process keeps ngspice open in pipe mode and alters PWL sources between short transients. It first replays the calibration from PWL sources, then compares eight instance parameters that carry the mismatch draw with those of the calibration process, and stops with an error if any differs. It prints how many of the four decisions came out the same (``decisions_agree``). A decision within numerical noise of its threshold can differ between the processes, which happened in one of 50 samples (ss_cold) with the previous sizes.
 - Every threshold is bisected to 0.25 mV, with a decision on 100 mV of the opposite sign before each test, as in the hysteresis method of Patel, Wright and Sachdev (Sense Amplifier Offset Characterisation and Test Implications for Low-Voltage SRAMs in 65 nm, section IV.B). The offset is the mean of the rising and falling thresholds and the hysteresis their difference. ``dec`` is read 0.2 ns before CLK falls at the controller's threshold of VDD/2.
 - Offsets are measured at codes 0, 1, 7, 8, 9, 14, 15 and the code the controller found. The range margin is the smaller of offset(0) plus half the step from code 0 and half the step into code 15 less offset(15).
 
-A sample takes about 40 s of one core: 4 s for the calibration and 36 s for 77 short transients.
+A sample takes about 40 s of one core: 4 s for the calibration and 36 s for 77 to 88 short transients.
 
 Results
 -------
 
-Offset bench, schematic, fixed seeds (worst sample, or the range over the samples):
+Offset bench, schematic, fixed seeds (worst sample, or the range over the samples). The corners other than tt were run with the first six seeds only, and a 30-sample run there is still to come.
 
 .. list-table::
    :header-rows: 1
@@ -100,32 +153,56 @@ Offset bench, schematic, fixed seeds (worst sample, or the range over the sample
      - range margin (mV)
      - step at code 0 / 7 / 8 / 15 (mV)
    * - tt, 30
-     - 7.81 (sigma 3.4)
-     - 1.94
-     - 16.4
-     - 4.2-4.6 / 3.1-3.8 / 3.2-3.6 / 2.8-3.1
+     - 11.44 (sigma 4.93)
+     - 1.88
+     - 12.5
+     - 4.3-5.2 / 3.0-4.0 / 2.9-3.6 / 2.5-3.0
    * - ss_cold, 6
-     - 4.94
-     - 1.63
-     - 16.8
-     - 3.8-4.3 / 2.8-3.4 / 2.8-3.2 / 2.5-2.8
+     - 7.19
+     - 1.13
+     - 15.8
+     - 4.1-4.9 / 2.9-3.8 / 2.8-3.3 / 2.4-3.0
    * - ff_hot, 6
-     - 5.06
-     - 1.56
-     - 19.3
-     - 4.3-4.6 / 3.4-3.8 / 3.3-3.6 / 3.0-3.1
-   * - sf_cold, 4
-     - 4.06
-     - 1.44
-     - 19.8
-     - 4.2-4.8 / 3.1-3.4 / 3.2-3.3 / 2.8-2.9
-   * - fs_hot, 4
-     - 4.31
-     - 1.44
-     - 20.8
-     - 4.1-4.4 / 3.1-3.6 / 3.2-3.4 / 2.9-3.0
+     - 7.31
+     - 1.25
+     - 16.5
+     - 4.1-4.7 / 3.1-3.8 / 3.2-3.4 / 2.6-2.9
+   * - sf_cold, 6
+     - 7.19
+     - 1.38
+     - 17.3
+     - 4.5-5.4 / 3.1-3.9 / 3.1-3.6 / 2.6-3.0
+   * - fs_hot, 6
+     - 7.44
+     - 1.25
+     - 17.0
+     - 4.2-4.8 / 3.1-3.8 / 3.1-3.6 / 2.6-3.1
 
-The hysteresis was at most 0.375 mV in magnitude (sf_cold) and 0.125 mV at the other corners. The half unit, measured in reads without mismatch at 0.05 mV resolution, moves the offset by 0.51 (tt), 0.54 (ss_cold) and 0.48 (ff_hot) of the step at code 8.
+The hysteresis was at most 0.625 mV in magnitude at tt (sample 13) and 0.375 mV at the other corners. At 0.0625 mV resolution the 0.625 mV of sample 13 is 0.41 mV at code 1, while its other codes show at most 0.03 mV.
+
+The half unit was measured in reads without mismatch at 0.05 mV resolution, against the step from code 8 to 9:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - step at code 8 (mV)
+     - 3.29
+     - 3.10
+     - 3.29
+     - 3.34
+     - 3.23
+   * - half unit (steps)
+     - 0.50
+     - 0.51
+     - 0.46
+     - 0.52
+     - 0.46
 
 Slice read bench (``benches/slice_read.sp``), the array's column with the slice, write 1, read, write 0, read, read the other row:
 
@@ -140,38 +217,62 @@ Slice read bench (``benches/slice_read.sp``), the array's column with the slice,
      - bitlines apart at the edge after a write (mV)
    * - tt
      - 0
-     - 0.54
-     - 465
-     - 17
+     - 0.59
+     - 667
+     - 21
      - 0.07
    * - ss_cold
      - 0
-     - 0.87
-     - 344
-     - 26
-     - 0.11
+     - 1.06
+     - 516
+     - 34
+     - 0.09
    * - sf_cold
      - 0
-     - 0.72
-     - 654
-     - 47
-     - 0.08
+     - 0.80
+     - 1026
+     - 60
+     - 0.07
    * - fs_hot
      - 0
-     - 0.48
-     - 436
+     - 0.54
+     - 610
      - 13
      - 0.08
    * - ff_hot
      - 0
-     - 0.37
-     - 630
-     - 13
+     - 0.38
+     - 876
+     - 17
      - 0.06
 
-The wordline in this bench is on for 0.6 ns before SAE, so the differentials are far above the 60 mV floor. The node lags most at sf_cold because the read there pulls the bitline below 0.9 V, where the isolation PMOS starts to starve. The written bitline reaches 0.7 to 3.5 mV at every corner.
+The wordline in this bench is on for 0.6 ns before SAE, so the differentials are far above the 60 mV floor. The lighter node lets the bitline fall faster than before, so the node lags it by more at SAE. It lags most at sf_cold, where the read pulls the bitline below 0.6 V and the isolation PMOS starves. The written bitline reaches 0.4 to 2.0 mV at every corner.
 
-Without mismatch, the charge drawn through a bitline for a 10 mV step gives 84 fF at tt and 93 fF at ss_cold, of which about 10 fF is on the slice's own bitline side. The sense node is therefore about 75 fF at tt, and 16 of them swinging fully cost about 3.9 pJ per read at tt.
+March bench, whole macro with this slice in all 16 columns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - bits wrong
+     - access (ns)
+     - bitline differential at SAE (mV)
+     - read energy, mean / largest (pJ)
+     - trim codes
+   * - tt
+     - 0
+     - 1.64
+     - 252
+     - 7.83 / 8.75
+     - all 8
+   * - ss_cold
+     - 0
+     - 2.53
+     - 259
+     - 6.49 / 7.18
+     - all 8
+
+The march runs of the previous slice in this checkout gave 10.82 pJ and 1.57 ns at tt, and 2.35 ns at ss_cold. At tt a calibration cycle now draws 6.9 to 7.5 pJ and a write 7.5 to 7.6 pJ.
 
 Design failures met
 -------------------
@@ -184,13 +285,20 @@ Design failures met
 - The first half units, two 1 um MIMs in series, moved the offset by 0.6 of a step, and a floating middle node clamped on the first decisions after the operating point (+0.36 mV of hysteresis). With the switch in the middle of the pair its channel sat near VDD and it barely conducted (0.24 to 0.36 of a step). The half unit now has the unit cell at the bottom, a keeper on the middle node and 1.13 um MIMs, and the bank unit grew to 1.1 um.
 - The 3 um isolation devices gave 132 ps of RC at ss_cold. Widening them cut the step at code 8 from 3.55 to 2.78 mV (6 um, tt), although the node grew by only a few fF. We attribute this to the SAE edge kicking the node through the isolation overlap and channel, because a node with more capacitance takes a smaller kick, which works against the trim. Delaying the tail by four inverters changed nothing. We settled on 5.5 um and went from eight fixed MIM units a node to four to restore the step.
 - At ss_cold a decision a few tens of microvolts from its threshold was still resolving 2 ns after SAE, and the bench stopped on a mid-level ``dec``. The bench now reads ``dec`` just before CLK falls, at the controller's threshold.
+- Halving the pair to 6 um with the old 1.2 um tail raised the step at code 8 from 3.3 to 4.8 mV and at code 0 to 6.4 mV (tt, no mismatch), because the current density and with it I/gm rose while the node shrank. The tail went to 0.5 um, which brought the step at code 8 back to 3.2 mV and cut the read energy a little further.
+- With the fixed MIM units removed, the offset bench stopped on ``no such device`` because one of its mismatch probes named ``xfix_snb_0``. The probe now reads the first unit of the SNB bank.
+- Narrowing the isolation devices from 5.5 to 3.5 um with the old pair raised the step at code 8 from 3.3 to 3.9 mV (tt), the SAE kick again. We kept 4 um, where the smaller node settles as fast as the old one did with 5.5 um, and the weaker tail takes the step back.
+- The first energy bench asked for the source current (``[is]``) of the precharge and latch devices, which ngspice records for the kit's devices only with ``savecurrents``, and the run ended on an empty vector. The bench integrates the drain current (``[id]``) of the inner model instance.
 
 Open points
 -----------
 
-- The step should be 3 to 4 mV at every code and corner. It is 2.8 to 3.6 mV at code 8, but 3.8 to 4.8 mV at code 0 and 2.5 to 3.1 mV into code 15. The bank's own units change C_SN by about 40% over the code range, and holding every code within 3 to 4 mV would need a node of several hundred fF.
-- The trimmed offset stays under 2 mV in every sample run, but by little at tt (1.94 mV in sample 19, whose calibration decision at code 7.5 lay about 0.2 mV from its threshold). The half unit drifts from 0.48 to 0.54 of a step over the corners, and that drift adds directly to the residual.
-- The bench holds SAE 1.3 ns after the edge at every corner. The offset depends on the SAE edge through the isolation kick, so it should be checked again with the timing block's SAE.
+- The step should be 3 to 4 mV at every code and corner. It is 2.8 to 3.6 mV at code 8 over the mismatch samples, but 4.1 to 5.4 mV at code 0 and 2.4 to 3.1 mV into code 15. Without fixed MIM the bank is a larger part of SN, so the spread over the code is a little wider than before. The samples land on codes 5 to 11, where the step is 2.9 to 4.0 mV.
+- The other corners were run with six samples each. They need the 30-sample runs of the offset rows.
+- One tt sample shows 0.41 mV of hysteresis at code 1. Every code that the trim uses showed 0.2 mV or less, but the cause is not known.
+- The bench holds SAE 1.3 ns after the edge at every corner, while the timing block now fires it about 0.8 ns after the edge at tt. The offset depends on the SAE edge through the isolation kick, so it should be checked again with the timing block's SAE.
+- The slice now loads SAE with about 11.5 fF a column instead of 17.5 fF, and QEN with less as well. The SAE driver in the timing block (6 / 12 um for about 400 fF) can shrink, which would save a little more.
+- WLEN charges 4 um of write driver gate in every read (0.016 pJ a column). A shared WLEN device at the bottom of both stacks would halve that. It was not done.
 - In the slice read bench WEN falls 0.4 ns after the edge and WLEN rises at 0.5 ns, with 150 ps edges, so the two overlap for 50 ps after a write. No bitline disturbance was seen, but the timing block should keep WEN low before WLEN rises.
 - The restore PMOS devices have their bodies on the sense node, so each bank needs its own n-well, which adds well capacitance to the node in the layout.
-- The slice's wire estimates (``cw_sn``, ``cw_snb``, ``cw_bl``, ``cw_blb``) are guesses until the slice is drawn.
+- The slice's wire estimates (``cw_sn``, ``cw_snb``, ``cw_bl``, ``cw_blb``) are guesses until the slice is drawn. With the fixed units gone the MIM array is smaller, so ``cw_sn`` may come out below its 8 fF.

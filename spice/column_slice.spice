@@ -16,29 +16,16 @@ xtrim_snb snb m0_buf m1_buf m2_buf m3_buf vss trim_bank
 * Two MIMs in series, switched onto SNB by CALH, with the same unit cell at the bottom as the
 * banks. The keeper gives the middle node a DC path referred to SNB, so it never clamps on a
 * junction while the node swings. The copy on SN stays off and balances SNB in reads.
-xhalf_snb_a snb half_snb_1 sky130_fd_pr__cap_mim_m3_1 w=1.13 l=1.13 $ 1.13 um squares make the step 0.48 to 0.54 of a unit step at tt, ss_cold and ff_hot
-xhalf_snb_b half_snb_1 half_snb_2 sky130_fd_pr__cap_mim_m3_1 w=1.13 l=1.13
+xhalf_snb_a snb half_snb_1 sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03 $ 1.03 um squares move the offset by 0.46 to 0.52 of a step at code 8 over the five corners
+xhalf_snb_b half_snb_1 half_snb_2 sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
 xhalf_snb_sw half_snb_2 calh_buf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, as in the banks
 xhalf_snb_rs half_snb_2 calh_buf snb snb sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, as in the banks
 xhalf_snb_kp half_snb_1 vddp snb snb sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, off, only its junction matters
-xhalf_sn_a sn half_sn_1 sky130_fd_pr__cap_mim_m3_1 w=1.13 l=1.13
-xhalf_sn_b half_sn_1 half_sn_2 sky130_fd_pr__cap_mim_m3_1 w=1.13 l=1.13
+xhalf_sn_a sn half_sn_1 sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+xhalf_sn_b half_sn_1 half_sn_2 sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
 xhalf_sn_sw half_sn_2 dummy_buf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhalf_sn_rs half_sn_2 dummy_buf sn sn sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhalf_sn_kp half_sn_1 vddp sn sn sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* FIXED NODE CAPACITANCE
-* Four units on each node. With the banks they make about half of the node, so the step follows
-* the MIM corner only in part, and that part moves against the latch's I/gm between ss_cold
-* and ff_hot.
-xfix_sn_0 sn vss sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 $ the unit of the banks, so the ratio holds at every cap corner
-xfix_sn_1 sn vss sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xfix_sn_2 sn vss sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xfix_sn_3 sn vss sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xfix_snb_0 snb vss sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xfix_snb_1 snb vss sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xfix_snb_2 snb vss sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xfix_snb_3 snb vss sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 
 * BUFFERS
 * The bank buffers grow with the weight so that every code line moves alike while the node falls.

@@ -1,0 +1,34 @@
+Design failures
+===============
+
+Each note gives what failed, its cause and the fix. Failures met inside one block while it was designed are in that block's notes (``array_notes.rst``, ``sense_notes.rst``, ``control_notes.rst``). The notes here were met at the top level or in the whole-macro benches.
+
+VDD-domain nets floating at 0.8 V in the macro
+----------------------------------------------
+
+In the first march run every always-on net (the PD buffer, CLAMP, the header gate, the bitcell supply) sat between 0.7 and 0.9 V, and VDDP never came up. The deck fed the macro from a node called ``vdd`` through the supply resistor. With ``ngbehavior=hsa``, ngspice reads a bare word on an X line that names a parameter as that parameter, so the macro's VDD port went to a node literally called ``{vdd}``, connected to nothing but the cells. The supply node is now ``vdd_macro``. No node on an X line may carry the name of a parameter.
+
+Controller outputs never reached the macro
+------------------------------------------
+
+With the host and the controller in one d_cosim instance, not one bridge output moved. The Icarus shim drops every port wider than 32 bits without a message, and the first wrapper had one 92-bit output. The wrapper now has ports of at most 32 bits, which d_cosim takes in order, each from its most significant bit down. Two more defaults were met at the same time: d_cosim delays every output by 1 ns unless ``delay`` is set, and it passes on changes only, so a port that starts high is seen low until it first moves. The host now raises PD just after time zero.
+
+Co-simulation stopped with a time reversal
+------------------------------------------
+
+A march run that got past power-up ended with ``Error: time reversal (2.3495e-08->2.344e-08) in Icarus Shim VPI``. ngspice had rejected a time step after Icarus had already advanced to its end. The shim allows a step back of less than one Verilog tick, and the tick was 1 ps. The bench side now runs with a 100 ps precision, which is finer than any timing that the host or the controller's stand-in delay needs and coarser than any step that ngspice takes back with a 100 ps step limit.
+
+Macro benches too slow for CI
+-----------------------------
+
+The first march run took over 19 minutes and had not reached READY. Three causes were found. The transient step of 20 ps also capped the internal step at 20 ps. The operating point with the cells' initial states took about 5 minutes. The default sparse solver spent a third of the run factoring a matrix of 27,000 equations. The decks now give a 100 ps step, start from the initial states with ``uic``, and use KLU with device bypass. A full march run at tt takes about 15 minutes.
+
+Read energy over the limit with a late SAE
+------------------------------------------
+
+With the five-stage SAE chain of the first cut the bitline differential at SAE was about 1 V at tt and the read energy 11.3 pJ against the 10 pJ limit. One stage left only 45 mV at SAE, under the 60 mV floor, and still 10.7 pJ. The chain now has two stages. The energy is dominated by the sense amplifiers themselves (see the energy note in ``sense_notes.rst``), not by the bitline swing.
+
+A word written twice was never read back
+----------------------------------------
+
+The first march schedule wrote word 15 again near its end and read only word 0 after it. The post-processing counts a word that is never read after its last write as 16 wrong bits, so ``bits_wrong`` was 16 with every read correct. The host now reads word 15 after that write.
