@@ -104,7 +104,7 @@ The controls in each kind of cycle are as follows:
 SAE delay
 ~~~~~~~~~
 
-The delay sits in ``timing_sae_chain``. It holds five ``timing_sae_stage`` instances, each an inverter pair of 0.42/0.84 um devices at L = 0.35 um. One stage adds about 0.17 ns at tt, 0.25 ns at ss_cold and 0.13 ns at ff_hot. Stages are added or removed there for coarse steps, and the stage length sets the fine step (at L = 0.25 um a stage is about 0.1 ns at tt, at 0.5 um about 0.3 ns). The chain must stay shorter than the 5 ns low phase.
+The delay sits in ``timing_sae_chain``. It holds two ``timing_sae_stage`` instances (five in the first cut, which gave about 1 V of bitline swing at SAE in the whole macro, see ``failures.rst``), each an inverter pair of 0.42/0.84 um devices at L = 0.35 um. One stage adds about 0.17 ns at tt, 0.25 ns at ss_cold and 0.13 ns at ff_hot. Stages are added or removed there for coarse steps, and the stage length sets the fine step (at L = 0.25 um a stage is about 0.1 ns at tt, at 0.5 um about 0.3 ns). The chain must stay shorter than the 5 ns low phase.
 
 Sizes
 ~~~~~
@@ -154,7 +154,7 @@ The lines that cross the 16 columns carry 12 fF each (``cw_pcb``, ``cw_eqb``, ``
 Results
 ~~~~~~~
 
-``benches/timing.sp`` is typed out by ``benches/make_timing_bench.py``. It loads the block with 16 ``column_slice`` instances (25 fF on each bitline, trim code 1000, clamp low), the ``row_decoder`` with 60 fF on each wordline and 10 fF on ``cclk``. It runs idle, calibration, write, read, idle, write, read and idle cycles. Every pin changes 0.2 ns after the clock's 50% point, so every capture is also a hold test. Delays are from the 50% point of the clock pin to the 50% point of the line.
+``benches/timing.sp`` is typed out by ``benches/make_timing_bench.py``. It loads the block with 16 ``column_slice`` instances (25 fF on each bitline, trim code 1000, clamp low), the ``row_decoder`` with 60 fF on each wordline and 10 fF on ``cclk``. It runs idle, calibration, write, read, idle, write, read and idle cycles. Every pin changes 0.2 ns after the clock's 50% point, so every capture is also a hold test. Delays are from the 50% point of the clock pin to the 50% point of the line. These runs were made with the first-cut chain of five stages and the first-cut column slice, so the ``sae``, ``qen`` and read ``wlen`` rows are about 0.5 ns later than the present design, whose SAE rises about 0.8 ns after the edge at tt in the march bench.
 
 .. list-table::
    :header-rows: 1

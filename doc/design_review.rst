@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who saw only the specification and the plan and worked concrete cases through it by hand. A second reading of the plan added the cases R1 to R5. Each case below held against the plan as it then stood. The fix is in the design from its first cut, and the last column names the bench or row that covers it. A row that is not built yet is named by its entry in ``signoff/pending``.
+The plan was reviewed before any circuit existed, against the specification alone, by working concrete cases through it. A second reading of the plan added the cases R1 to R5. Each case below held against the plan as it then stood. The fix is in the design from its first cut, and the last column names the bench or row that covers it. A row that is not built yet is named by its entry in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
    * - 3
      - The correctable range is -8 to +7 steps and the code-dependent node capacitance compresses its top. With a 2.5 mV step and 8 mV sigma, one sample in 30 falls outside in about half of all runs, and the unit MIM moves by -25% to +31% over the cap corners.
      - serious
-     - Untrimmed sigma at most 6 mV, a step of 3 to 4 mV at every corner and code, a fixed balanced MIM on each node so that C_unit / C_node tracks, and the step measured at codes 0, 8 and 15.
+     - Untrimmed sigma at most 6 mV and a step of 3 to 4 mV near mid-code at every corner, measured at codes 0, 8 and 15. The plan's fixed balanced MIM on each node was built and later removed to meet the read energy: with the trim bank as most of the node the step at code 8 still spans only 3.1 to 3.3 mV over the corners (``sense_notes.rst``). The step at the ends of the range (4.1 to 5.4 mV at code 0, 2.4 to 3.1 mV at code 15) stays outside 3 to 4 mV.
      - offset (``trim_range`` and ``offset_after_trim`` at every corner, 30 samples).
    * - 4
      - The yield model lumped the sense node into the bitline although it sits behind the isolation device. With 2 kOhm, 80 fF and 0.8 ns from wordline to SAE the lumped model errs by -13%, and by -22% at 0.4 ns.

@@ -26,9 +26,14 @@ The first march run took over 19 minutes and had not reached READY. Three causes
 Read energy over the limit with a late SAE
 ------------------------------------------
 
-With the five-stage SAE chain of the first cut the bitline differential at SAE was about 1 V at tt and the read energy 11.3 pJ against the 10 pJ limit. One stage left only 45 mV at SAE, under the 60 mV floor, and still 10.7 pJ. The chain now has two stages. The energy is dominated by the sense amplifiers themselves (see the energy note in ``sense_notes.rst``), not by the bitline swing.
+With the five-stage SAE chain of the first cut the bitline differential at SAE was about 1 V at tt and the read energy 11.3 pJ against the 10 pJ limit. One stage left only 45 mV at SAE, under the 60 mV floor, and still 10.7 pJ, so the bitline swing was not the cause. A calibration cycle, which fires every sense amplifier with no wordline, cost 10.5 pJ: the sense amplifiers themselves took about 0.55 pJ a column. The chain now has two stages (252 mV at SAE at tt), and the latch pair, the tail and the sense nodes were made smaller, which brought a read to 0.35 pJ a column and 7.8 pJ in all at tt (``sense_notes.rst``).
 
 A word written twice was never read back
 ----------------------------------------
 
 The first march schedule wrote word 15 again near its end and read only word 0 after it. The post-processing counts a word that is never read after its last write as 16 wrong bits, so ``bits_wrong`` was 16 with every read correct. The host now reads word 15 after that write.
+
+Retention counted as 256 wrong bits
+-----------------------------------
+
+The first wake run read every word back correctly and reported 256 wrong bits. The bench starts with the pattern already in the cells, and the replay of the host's log did not know it, so every word read was taken as never written. The host now logs each word that the cells hold at the start (``stored`` lines), and the replay takes them as written.
