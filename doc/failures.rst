@@ -37,3 +37,8 @@ Retention counted as 256 wrong bits
 -----------------------------------
 
 The first wake run read every word back correctly and reported 256 wrong bits. The bench starts with the pattern already in the cells, and the replay of the host's log did not know it, so every word read was taken as never written. The host now logs each word that the cells hold at the start (``stored`` lines), and the replay takes them as written.
+
+Whole-macro runs killed for memory
+----------------------------------
+
+The first full sign-off run started ten whole-macro runs on eight cores, and the kernel killed five of them (exit code -9). Each ngspice run of the macro held 4.2 GB. Every instance of a kit transistor carries its own copy of the model's binned cards, about 0.8 MB, and the macro had 5,155 of them. The trim banks now have one switch and one restore device of as many fingers per weight instead of one per unit, with the junctions of the units summed, which takes 704 devices out and a run to 3.7 GB. CI runs the sign-off on at most five cores, so that the whole-macro runs fit in memory.

@@ -62,7 +62,7 @@ The PMOS isolation devices let SN and SNB follow the bitlines while SAE is low. 
 Trim banks and half unit
 ------------------------
 
-A bank unit is a 1 um square ``cap_mim_m3_1`` (2.65 fF nominal, the kit's smallest) from the node to its own bottom plate, with a minimum NMOS from the plate to VSS and a minimum PMOS from the plate back to the node, both gated by the code bit. A weight of 2, 4 or 8 is that many unit cells with their gates tied, so the off-state parasitics scale exactly with the weight. An off unit has its plate held at the node by the PMOS, whose body is the node itself, so the plate neither floats nor clamps on a junction.
+A bank unit is a 1 um square ``cap_mim_m3_1`` (2.65 fF nominal, the kit's smallest) from the node to a bottom plate, with a minimum NMOS from the plate to VSS and a minimum PMOS from the plate back to the node, both gated by the code bit. A weight of 2, 4 or 8 is that many MIM units on one plate, with one NMOS and one PMOS of as many minimum fingers whose junction areas and perimeters are the sum of the units', so the off-state parasitics scale exactly with the weight. The banks were first drawn with a switch pair per unit. Merging them per weight is the same circuit with 704 fewer device instances in the macro, which the whole-macro benches need to fit in memory (``failures.rst``). An off unit has its plate held at the node by the PMOS, whose body is the node itself, so the plate neither floats nor clamps on a junction.
 
 The half unit is two 1.03 um MIMs in series on SNB, with the same unit cell at the bottom, switched on by CALH. A keeper PMOS, off, gives the middle node a DC path referred to SNB. An identical half unit on SN stays off, so the nodes balance in reads. The off-state parasitics of a unit make its step smaller than its MIM, so the pair is a little larger than half a unit. With 1 um units a 1.03 um pair moves the offset by 0.46 to 0.52 of the step at code 8 (table in the results).
 
@@ -279,7 +279,7 @@ Design failures met
 
 - A series pair of MIMs with nothing else on its middle node stopped the operating point (singular matrix). Every middle node now reaches a device junction.
 - Off units with floating bottom plates were pumped to about 1.1 V by the loser's full swing, and a plate left at 0 V clamped on its junction while the node fell. This gave 3.75 mV of hysteresis at mid-code. Each unit now has a PMOS that holds its plate at the node.
-- One switch per weight did not scale its junction capacitance with the weight. Each unit now has its own switch pair.
+- One minimum switch per weight did not scale its junction capacitance with the weight. The switch and restore device of a weight now have one minimum finger per unit, with the units' junctions summed.
 - The SNB bank tied straight to the rails, against the SN bank behind buffers, gave 0.66 mV of offset at mid-code, and equal buffers for all weights gave a 27% larger step across the MSB. The SNB bank now uses the same buffers, and the buffers grow with the weight.
 - A NOR of the sense node and SAE kept a series node whose level followed the last decision, and its coupling into the sense node gave -0.53 mV of hysteresis. Plain inverters now watch the nodes and SAE gates one stage later.
 - The first half units, two 1 um MIMs in series, moved the offset by 0.6 of a step, and a floating middle node clamped on the first decisions after the operating point (+0.36 mV of hysteresis). With the switch in the middle of the pair its channel sat near VDD and it barely conducted (0.24 to 0.36 of a step). The half unit now has the unit cell at the bottom, a keeper on the middle node and 1.13 um MIMs, and the bank unit grew to 1.1 um.
