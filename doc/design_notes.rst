@@ -49,7 +49,7 @@ Budgets measured
      - 6.20
      - 10.10
 
-Every word read back at each of these corners. The ff_hot figures of the present design are those of the sign-off run in the README. The read energy is held only at tt. It is highest at fs_hot (1.98 V, 85 C).
+The sf_cold and fs_hot columns are runs under an earlier copy of the limits, before it named fs_cold and sf_hot as the memory corners. Every word read back at each of these corners. The ff_hot figures of the present design are those of the sign-off run in the README. The read energy is held only at tt. It is highest at fs_hot (1.98 V, 85 C).
 
 The bitline is lighter than the plan assumed (11 fF of cells and wire against 30 fF) and the cell's read current larger (79 uA at ss_cold against 30 uA), so the differential grows about three times faster and SAE comes early. The read energy is dominated by the sense amplifiers: 0.35 pJ a column at tt (benches/slice_energy.sp), of which the precharge of the losing node and the bitline takes 0.22 pJ. An idle cycle costs 0.7 to 0.8 pJ, a calibration cycle about 7 pJ and a write about 7.5 pJ.
 
@@ -84,6 +84,44 @@ The host logs every access with its clock edge and the READY that it saw (``sche
 - wake: the cells start holding the pattern. The macro powers up, calibrates, runs three cycles and goes down with the clock stopped for 300 ns. From the release the host holds writes of inverse data until it sees READY, and then reads all 16 words.
 - standby: the cells hold the pattern, PD is high and VDDP starts at 0 V. The current is the mean from 2.5 to 3 us.
 
+Memory corners of the present limits
+------------------------------------
+
+The limits now name fs_cold (fs, 1.62 V, -40 C), the hard write and the weakest cell against the sense timing, and sf_hot (sf, 1.98 V, 85 C), the hard read disturb. One ``signoff sim`` run of each macro bench and of the offset bench (30 samples) at each, on commit a84af00, 2026-12-24, schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - fs_cold
+     - sf_hot
+   * - wrong bits, march and wake
+     - 0, 0
+     - 0, 0
+   * - read access (ns)
+     - 2.00
+     - 1.46
+   * - bitline differential at SAE's 50% crossing (mV)
+     - 219
+     - 278
+   * - read energy (pJ)
+     - 6.21
+     - 9.62
+   * - power-down release to first correct read (cycles)
+     - 9.7
+     - 9.7
+   * - trim codes after wake-up, march and wake
+     - all 8
+     - all 8
+   * - worst \|offset\| after trim, 30 samples (mV)
+     - 1.50
+     - 2.25
+   * - trim step at code 8 (mV)
+     - 2.06 to 2.56
+     - 4.19 to 4.69
+
+At sf_hot half a trim step is above 2 mV, so 5 of the 30 samples miss the 2 mV stretch goal while all stay inside the 4 mV limit. The row stands in ``signoff/pending``. The bitline differential above is still taken at SAE's 50% crossing, which counts the sense amplifier's own pull-down of the losing bitline; it is to be taken where the sense amplifier starts to act on the bitlines.
+
 Run times
 ---------
 
@@ -92,4 +130,4 @@ One ngspice run uses one core. The plan budgeted 6 CPU minutes for a march run, 
 Kit corner names
 ----------------
 
-In this kit's models the ``sf`` section has the faster NMOS and the slower PMOS, and ``fs`` the reverse (``array_notes.rst``). The named corners keep the kit's process letters, so sf_cold is not the slow-NMOS write corner that the plan meant. The hard write case (fs, -40 C, 1.62 V) and the hard read-disturb case (sf, 85 C, 1.98 V) were run on the cell alone, not on the whole macro.
+In this kit's models the ``sf`` section has the faster NMOS and the slower PMOS, and ``fs`` the reverse (``array_notes.rst``). The named corners keep the kit's process letters, so the earlier sf_cold was not the slow-NMOS write corner that the plan meant. The limits now name the hard write case fs_cold (fs, -40 C, 1.62 V) and the hard read-disturb case sf_hot (sf, 85 C, 1.98 V), and every row runs there. Tables in the block notes with sf_cold and fs_hot columns are runs made before that change.

@@ -75,8 +75,8 @@ The plan was reviewed before any circuit existed, against the specification alon
    * - R3
      - VDD ramps from 0 V over 10 us with PD low. The header follows, the ratio test of the power-good detector passes at a few hundred millivolts, and the controller leaves reset before its flip-flops can work.
      - serious
-     - The power-good detector also holds PGOOD low until VDD itself is high enough for the logic.
-     - power_up block bench (VDD ramp with PD low).
+     - The power-good detector also holds PGOOD low until VDD itself is high enough for the logic, and the port table asks for PD high throughout the VDD ramp.
+     - power_up block bench (VDD ramp with PD low, ``pgood_early_v``). One crossing, ss at 1.98 V and 85 C, lets PGOOD reach 0.90 V early; it is listed under ``crossings`` in ``signoff/pending``.
    * - R4
      - Write word 3, then access word 9. The address latches open at the falling edge while WLEN of the write is still high, so row 9 opens with word 3's data on the bitlines. Writing the pattern in address order hides it.
      - serious
