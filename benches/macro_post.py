@@ -5,6 +5,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from waves import WaveError, read_raw  # noqa: E402
 
@@ -12,6 +14,8 @@ WORDS = 16
 BITS = 16
 PERIOD = 10e-9
 SAMPLE_BEFORE_EDGE = 0.2e-9     # Q is judged this long before the next rising edge
+WORDLINE_OFF_V = 0.45           # V, about the threshold of the cells' access devices at tt
+PRECHARGE_START = 0.9           # of VDD on the falling PCB, where the precharge PMOS begins to conduct
 
 
 class ScheduleError(Exception):
@@ -110,24 +114,69 @@ class Macro:
         moments = [moment for bit in range(BITS) for moment in self.waves.crossings(f"v(q{bit})", self.vdd / 2, start, stop)]
         return max(moments, default=None)
 
+    def one_crossing(self, name, level, start, stop, direction, what):
+        found = self.waves.crossings(name, level, start, stop, direction)
+        if len(found) != 1:
+            raise WaveError(f"{what} was crossed {len(found)} times between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+        return found[0]
+
+    def sense_onset(self, edge):
+        """The instant that the sense amplifier starts to act on the bitlines: SAE leaving 10% of VDDP.
+
+        SAE drives the isolation gates, which close only well above 10%, and the tail follows later still,
+        so SAE's 10% crossing is the earlier of the two events that could end the cells' own signal.
+        """
+        level = 0.1 * self.waves.at("v(vddp)", edge)
+        return self.one_crossing("v(xdut.sae)", level, edge, edge + PERIOD / 2, +1, f"SAE's 10% level in the read at {edge * 1e9:.3f} ns")
+
+    def data_differential(self, column, expected, time):
+        """BL - BLB of one column in the direction of the data (positive for a correct signal)."""
+        sign = 1 if expected >> column & 1 else -1
+        return sign * (self.waves.at(f"v(xdut.bl{column})", time) - self.waves.at(f"v(xdut.blb{column})", time))
+
     def bitline_differential(self, edge, expected):
-        """The smallest differential in the direction of the data, over the columns, where SAE rises."""
-        fired = self.waves.crossings("v(xdut.sae)", self.vdd / 2, edge, edge + PERIOD / 2, +1)
-        if len(fired) != 1:
-            raise WaveError(f"SAE rose {len(fired)} times in the read at {edge * 1e9:.3f} ns")
-        differentials = []
+        """The smallest differential in the direction of the data, over the columns, at the sense onset."""
+        onset = self.sense_onset(edge)
+        return min(self.data_differential(column, expected, onset) for column in range(BITS))
+
+    def bitline_disturbance(self, edge, expected, address):
+        """The largest loss of differential against the data, over the columns, from the moment that the
+        selected wordline falls below the cells' threshold until SAE falls or the precharge starts, whichever
+        is first. Only the sense amplifier can act on the bitlines then."""
+        wordline_off = self.one_crossing(f"v(xdut.wl{address})", WORDLINE_OFF_V, edge, edge + PERIOD / 2, -1,
+                                         f"the fall of wordline {address} in the read at {edge * 1e9:.3f} ns")
+        sense_end = self.one_crossing("v(xdut.sae)", self.vdd / 2, wordline_off, edge + PERIOD, -1,
+                                      f"SAE's fall in the read at {edge * 1e9:.3f} ns")
+        precharge = self.one_crossing("v(xdut.pcb)", PRECHARGE_START * self.vdd, edge, edge + PERIOD, -1,
+                                      f"the precharge's start after the read at {edge * 1e9:.3f} ns")
+        sense_end = min(sense_end, precharge)
+        time = self.waves.time
+        inside = time[(time > wordline_off) & (time < sense_end)]
+        moments = np.concatenate(([wordline_off], inside, [sense_end]))
+        losses = []
         for column in range(BITS):
             sign = 1 if expected >> column & 1 else -1
-            differentials.append(sign * (self.waves.at(f"v(xdut.bl{column})", fired[0]) - self.waves.at(f"v(xdut.blb{column})", fired[0])))
-        return min(differentials)
+            trace = sign * (np.interp(moments, time, self.waves[f"v(xdut.bl{column})"]) - np.interp(moments, time, self.waves[f"v(xdut.blb{column})"]))
+            losses.append(trace[0] - trace.min())
+        return max(losses)
 
     def cycle_energy(self, edge):
         """Energy drawn from the VDD source over one clock period from the edge."""
         return -self.vdd * self.waves.integral("i(vsupply)", edge, edge + PERIOD)
 
 
+@dataclasses.dataclass(frozen=True)
+class Read:
+    check: Check
+    access: float          # s, None where no Q bit moved
+    differential: float    # V at the sense onset, None where the word was never written
+    disturbance: float     # V lost against the data after the wordline fell, None as above
+    energy: float          # J over the cycle
+    correct: bool
+
+
 def judge(macro, checks, never_read):
-    """bits wrong, and per read: (access time, bitline differential, energy)."""
+    """bits wrong, and the figures of every read."""
     wrong, reads = BITS * len(never_read), []
     for check in checks:
         edge = macro.clock_edge(check.entry)
@@ -138,7 +187,8 @@ def judge(macro, checks, never_read):
         settled = macro.q_settles(edge, edge + PERIOD - SAMPLE_BEFORE_EDGE)
         access = None if settled is None else settled - edge
         differential = None if check.expected is None else macro.bitline_differential(edge, check.expected)
-        reads.append((check, access, differential, macro.cycle_energy(edge), wrong_bits(word, check.expected) == 0))
+        disturbance = None if check.expected is None else macro.bitline_disturbance(edge, check.expected, check.entry.address)
+        reads.append(Read(check, access, differential, disturbance, macro.cycle_energy(edge), wrong_bits(word, check.expected) == 0))
     return wrong, reads
 
 
@@ -156,10 +206,11 @@ def march_figures(macro, entries):
     return {
         "bits_wrong": wrong,
         "reads": len(reads),
-        "access_ns": worst([access for _, access, _, _, _ in reads], max) * 1e9,
-        "bl_diff_mv": worst([differential for _, _, differential, _, _ in reads], min) * 1e3,
-        "read_energy_pj": sum(energy for *_, energy, _ in reads) / len(reads) * 1e12,
-        "read_energy_max_pj": worst([energy for *_, energy, _ in reads], max) * 1e12,
+        "access_ns": worst([read.access for read in reads], max) * 1e9,
+        "bl_diff_mv": worst([read.differential for read in reads], min) * 1e3,
+        "bl_disturb_mv": worst([read.disturbance for read in reads], max) * 1e3,
+        "read_energy_pj": sum(read.energy for read in reads) / len(reads) * 1e12,
+        "read_energy_max_pj": worst([read.energy for read in reads], max) * 1e12,
     }
 
 
@@ -172,11 +223,10 @@ def wake_figures(macro, entries):
     after = [entry for entry in entries if entry.time >= release.time]
     checks, never_read = replay(entries)
     wrong, reads = judge(macro, [check for check in checks if check.entry.time >= release.time], never_read)
-    first = next(((check, access) for check, access, _, _, correct in reads if correct), None)
+    first = next((read for read in reads if read.correct), None)
     if first is None:
         raise WaveError("no read after the release returned its word")
-    check, access = first
-    valid = macro.clock_edge(check.entry) + (access or 0.0)
+    valid = macro.clock_edge(first.check.entry) + (first.access or 0.0)
     return {
         "bits_wrong": wrong,
         "reads_after_release": sum(entry.operation == "read" and entry.ready for entry in after),

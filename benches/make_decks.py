@@ -82,9 +82,12 @@ def control(mode):
             "print pd_current_ua pd_current_early_ua",
             ".endc",
         ])
-    probes = ["v(clk)", "v(xdut.sae)", "v(ready)", "v(vddp)", "v(pd)", "i(vsupply)",
+    probes = ["v(clk)", "v(xdut.sae)", "v(xdut.pcb)", "v(ready)", "v(vddp)", "v(pd)", "i(vsupply)",
               *(f"v(q{column})" for column in COLUMNS),
-              *(f"v(xdut.bl{column}) v(xdut.blb{column})" for column in COLUMNS)]
+              *(f"v(xdut.bl{column}) v(xdut.blb{column})" for column in COLUMNS),
+              *(f"v(xdut.wl{row})" for row in ROWS),
+              *(f"v(xdut.xslice{column}.sn) v(xdut.xslice{column}.snb)" for column in COLUMNS),
+              "v(xdut.xslice0.xsa.tail_g)"]
     trims = [f"v(t{column}_{bit})" for column in COLUMNS for bit in range(4)]
     lines = [
         ".control",

@@ -147,7 +147,7 @@ def deck():
         "let wen_off_ns = (t_wen_off - clk_fall2) * 1e9",
         "let dr_ns = (t_dr - clk_fall4) * 1e9",
         "let dr_before_wlen_ns = (t_wlen_write5 - t_dr) * 1e9",
-        "let wlen_after_sae_ns = (t_wlen_read_off - t_sae) * 1e9",
+        "let sae_after_wlen_ns = (t_sae - t_wlen_read_off) * 1e9",
         "",
         "* SUPPLY CURRENT IN THE FIRST READ",
         "let isupply = -i(vsupply)",
@@ -191,7 +191,7 @@ def deck():
         *(f"echo {name} = $&{name}" for name in [
             "clki_ns", "cclk_ns", "pcb_ns", "pcb_off_ns", "eqb_ns", "wlen_ns", "wlen_read_off_ns", "wlen_write_ns",
             "wlen_write_off_ns", "sae_ns", "sae_off_ns", "sae_cal_ns", "qen_ns", "wen_ns", "wen_off_ns", "dr_ns",
-            "dr_before_wlen_ns", "wlen_after_sae_ns", "read_peak_ma", "read_charge_pc", "glitch_v", "capture_errors"]),
+            "dr_before_wlen_ns", "sae_after_wlen_ns", "read_peak_ma", "read_charge_pc", "glitch_v", "capture_errors"]),
         ".endc",
         "",
         ".end",

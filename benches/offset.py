@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 10e-9
 FIRST_EDGE = 1.5e-9         # first rising edge of CLK
 CLOCK_EDGE = 150e-12
-SAE_DELAY = 1.3e-9          # rising edge to SAE, the first-cut timing chain at tt
+SAE_DELAY = 1.06e-9         # rising edge to SAE in calibration, sae_cal_ns of the timing bench at tt
 WLEN_DELAY = 0.5e-9
 CONTROL_EDGE = 100e-12
 CONTROL_DELAY = 2e-9        # the wrapper's clock-to-output delay of the controller
@@ -23,23 +23,41 @@ SAMPLE_BEFORE_FALL = 0.2e-9  # dec is read this long before CLK falls, as the co
 
 # SOURCES AND LOADS
 PIN_OHMS = 500
-BITLINE_OHMS = 1000         # with BITLINE_FF, the column seen from the slice
-BITLINE_FF = 24
+BITLINE_OHMS = 1000         # search sources only, the column is the bitline load
+OPEN_OHMS = 1e15            # bitline sources during the replay
+RELEASE_AHEAD = 0.2e-9      # the sources let go of the bitlines this long before SAE, as the wordline ends in a read
+WORDLINE_OHMS = 1000        # a wordline driver's pull-down, holding its row low
+ROWS = 16
 DEC_LOAD_FF = 10            # wire to the controller
 Q_LOAD_FF = 6               # iso gate input and 20 um of wire
 
 # SEARCH
 PRESET_MV = 100.0
-SEARCH_MV = 64.0            # whole window, where nothing better is known
-NEAR_MV = 4.0               # window around a predicted threshold
-FAR_MV = 8.0
+SEARCH_MV = 64.0            # whole window, every threshold must lie inside
+FAR_MV = 8.0                # half windows around predicted thresholds
+CLOSE_MV = 2.0
+FINE_MV = 1.5
+TIGHT_MV = 1.0
+HYSTERESIS_MV = 1.0         # half window for the falling threshold around the rising one
 RESOLUTION_MV = 0.25
 NOMINAL_STEP_MV = 3.0
 MID_CODE = 8
 
+# STEP PROFILE
+# The steps shrink as the code rises. These ratios were read from runs at tt, fs_cold and sf_hot.
+# They only center the search windows, so a poor guess costs runs and never a figure.
+LOW_END_RATIO = 1.15        # mean step from code 0 to 8, over the step from 7 to 8
+FIRST_STEP_RATIO = 1.33     # step from 0 to 1, over the step from 7 to 8
+HIGH_END_RATIO = 0.91       # mean step from code 8 to 15, over the step from 8 to 9
+LAST_STEP_RATIO = 0.83      # step from 14 to 15, over the step from 8 to 9
+
 # MISMATCH PROBES
-# Instance parameters that carry the kit's mismatch draw, first and last in netlist order among them.
+# Instance parameters that carry the kit's mismatch draw. The first and the last device in netlist
+# order are among them, so a device missing or moved in one deck shifts at least one probe.
 DRAW_PROBES = [
+    "@m.xcol.xcell0.xpg0.msky130_fd_pr__nfet_01v8[delvto]",
+    "@m.xcol.xcell15.xpu1.msky130_fd_pr__pfet_01v8[delvto]",
+    "@m.xslice.xpre.xpre_bl.msky130_fd_pr__pfet_01v8[delvto]",
     "@m.xslice.xsa.xiso_sn.msky130_fd_pr__pfet_01v8[delvto]",
     "@m.xslice.xsa.xn_sn.msky130_fd_pr__nfet_01v8[delvto]",
     "@m.xslice.xsa.xn_snb.msky130_fd_pr__nfet_01v8[delvto]",
@@ -56,7 +74,15 @@ class BenchError(Exception):
 
 
 class OutOfWindow(BenchError):
-    """A threshold lies outside the window searched."""
+    """A threshold lies outside the window searched.
+
+    side is +1 when every decision was 0 (the threshold lies above), -1 when every decision was 1,
+    and 0 when the window was too narrow to test.
+    """
+
+    def __init__(self, message, side=0):
+        super().__init__(message)
+        self.side = side
 
 
 # MEASUREMENT
@@ -80,18 +106,33 @@ def find_threshold(decide, low, high, resolution=RESOLUTION_MV):
         else:
             below = middle
     if below == low or above == high:
-        raise OutOfWindow(f"the threshold lies outside {low:g} to {high:g} mV")
+        side = 0 if below == low and above == high else (1 if above == high else -1)
+        raise OutOfWindow(f"the threshold lies outside {low:g} to {high:g} mV", side)
     return (below + above) / 2
 
 
 def search(decide, center, span, resolution=RESOLUTION_MV):
-    """find_threshold around a predicted center, falling back to the whole window when the prediction misses."""
-    try:
-        return find_threshold(decide, center - span, center + span, resolution)
-    except OutOfWindow:
-        if span >= SEARCH_MV:
-            raise
-    return find_threshold(decide, -SEARCH_MV, SEARCH_MV, resolution)
+    """find_threshold around a predicted center, within the whole window.
+
+    A window that misses is moved past the end that its decisions ran to and doubled in
+    width, so a poor prediction costs a few runs rather than a search of the whole window.
+    The new window overlaps the old one by two resolution steps, so the last decision of the
+    old window lies inside it and the threshold cannot fall in its first interval.
+    """
+    low, high = max(center - span, -SEARCH_MV), min(center + span, SEARCH_MV)
+    while True:
+        try:
+            return find_threshold(decide, low, high, resolution)
+        except OutOfWindow as miss:
+            width = 2 * (high - low)
+            if miss.side > 0 and high < SEARCH_MV:
+                low = high - 2 * resolution
+                high = min(low + width, SEARCH_MV)
+            elif miss.side < 0 and low > -SEARCH_MV:
+                high = low + 2 * resolution
+                low = max(high - width, -SEARCH_MV)
+            else:
+                raise
 
 
 def measure_offset(decide_after, center=0.0, span=SEARCH_MV, resolution=RESOLUTION_MV, preset=PRESET_MV):
@@ -100,8 +141,21 @@ def measure_offset(decide_after, center=0.0, span=SEARCH_MV, resolution=RESOLUTI
     decide_after(preset_mv, test_mv) returns the decision on test_mv after a decision on preset_mv.
     """
     rising = search(lambda test: decide_after(-preset, test), center, span, resolution)
-    falling = search(lambda test: decide_after(preset, test), rising, NEAR_MV, resolution)
+    falling = search(lambda test: decide_after(preset, test), rising, HYSTERESIS_MV, resolution)
     return (rising + falling) / 2, rising - falling
+
+
+def interpolate(offsets, code):
+    """The offset at code from a quadratic through the three measured codes nearest to it."""
+    nearest = sorted(offsets, key=lambda known: (abs(known - code), known))[:3]
+    total = 0.0
+    for known in nearest:
+        weight = 1.0
+        for other in nearest:
+            if other != known:
+                weight *= (code - other) / (known - other)
+        total += weight * offsets[known]
+    return total
 
 
 def check_preset(preset_mv, decision):
@@ -211,13 +265,15 @@ def search_cycles(record):
 # DECKS
 
 def slice_deck(header, netlist, calibration):
-    """The slice, its column, its loads and the clocked controls, shared by both processes."""
+    """The column, its slice, the loads and the clocked controls, with the same kit devices in the same order in both processes."""
     cycle_high = PERIOD / 2 - CLOCK_EDGE
     sae_high = PERIOD / 2 - SAE_DELAY - CONTROL_EDGE
+    wordlines = " ".join(f"wl{row}" for row in range(ROWS))
     lines = [
-        "* offset bench, one column slice",
+        "* offset bench, one column slice on its column",
         f".include {header}",
         f".include {netlist}",
+        f".include {ROOT / 'spice' / 'column.spice'}",
         f".include {ROOT / 'spice' / 'column_slice.spice'}",
         ".options reltol=1e-4",
         "",
@@ -232,7 +288,9 @@ def slice_deck(header, netlist, calibration):
         f"{SAE_DELAY - WLEN_DELAY - CONTROL_EDGE} {PERIOD})",
         "",
         "* CONTROLS",
-        "* act marks the cycles that fire and cal the calibration cycles, as the timing block gates them",
+        "* act marks the cycles that fire and cal the calibration cycles, as the timing block gates them.",
+        "* The precharge is off while CLK is high in every cycle that fires, and the equalizer stays on",
+        "* through calibration, so a calibration decision is taken on the equalized pair floating on its cells.",
         "bpcb pcb_source 0 v = v(clk)*v(act)/v(vdd)",
         "beqb eqb_source 0 v = v(clk)*v(act)/v(vdd)*(1 - v(cal)/v(vdd))",
         "bsae sae_source 0 v = v(sae_phase)*v(act)/v(vdd)",
@@ -247,12 +305,10 @@ def slice_deck(header, netlist, calibration):
         f"rqrst 0 qrst {PIN_OHMS}",
         "",
         "* COLUMN",
-        "vbl bl_source 0 pwl(0 {vdd} 1 {vdd})",
-        "vblb blb_source 0 pwl(0 {vdd} 1 {vdd})",
-        f"rbl bl_source bl {BITLINE_OHMS}",
-        f"rblb blb_source blb {BITLINE_OHMS}",
-        f"cbl bl 0 {BITLINE_FF}f",
-        f"cblb blb 0 {BITLINE_FF}f",
+        "* Every cell stores 0, and every wordline is held low as its driver holds it with WLEN off.",
+        f"xcol bl blb {wordlines} vdd 0 column",
+        *(f"rwl{row} wl{row} 0 {WORDLINE_OHMS}" for row in range(ROWS)),
+        *(f".ic v(xcol.xcell{row}.q)=0 v(xcol.xcell{row}.qb)={{vdd}}" for row in range(ROWS)),
         "",
         "* SLICE",
         "xslice bl blb pcb eqb sae qen qrst wen wlen d t0 t1 t2 t3 calh dec q vddp 0 column_slice",
@@ -281,7 +337,23 @@ def cosim_part():
 
 
 def static_part():
-    lines = ["* CODE AND MODE"]
+    lines = [
+        "* BITLINE SOURCES",
+        "* Only the search drives the bitlines. The replay opens these resistors, as the calibration run has none.",
+        "* In every cycle the sources let go of the bitlines before SAE, so that the isolation devices close",
+        "* on a floating pair and kick it as they do in a read and in calibration.",
+        "vbl bl_source 0 pwl(0 {vdd} 1 {vdd})",
+        "vblb blb_source 0 pwl(0 {vdd} 1 {vdd})",
+        f"rbl bl_source bl_fed {BITLINE_OHMS}",
+        f"rblb blb_source blb_fed {BITLINE_OHMS}",
+        "sbl bl_fed bl release 0 bench_release",
+        "sblb blb_fed blb release 0 bench_release",
+        f"vrelease release 0 pulse({{vdd}} 0 {FIRST_EDGE + SAE_DELAY - RELEASE_AHEAD:.6g} {CONTROL_EDGE} {CONTROL_EDGE} "
+        f"{PERIOD / 2 - SAE_DELAY + RELEASE_AHEAD:.6g} {PERIOD})",
+        f".model bench_release sw vt={{vdd/2}} vh=0 ron=1 roff={OPEN_OHMS:g}",
+        "",
+        "* CODE AND MODE",
+    ]
     for pin in ("t0", "t1", "t2", "t3", "calh"):
         lines += [f"v{pin} {pin}_source 0 pwl(0 0 1 0)", f"r{pin} {pin}_source {pin} {PIN_OHMS}"]
     return lines + ["vcal cal 0 pwl(0 0 1 0)", "vact act 0 pwl(0 0 1 0)", ".end"]
@@ -320,6 +392,21 @@ def schedule(levels, vdd):
         switch = FIRST_EDGE + (cycle - 1) * PERIOD + PERIOD / 2 + CONTROL_DELAY
         points += [(switch, levels[cycle - 1] * vdd), (switch + CONTROL_EDGE, levels[cycle] * vdd)]
     return " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points)
+
+
+def bitline_resistors(ohms):
+    return [f"alter rbl = {ohms:g}", f"alter rblb = {ohms:g}"]
+
+
+def resistor_commands():
+    return ["let rbl_ohms = @rbl[resistance]", "let rblb_ohms = @rblb[resistance]", "print rbl_ohms", "print rblb_ohms"]
+
+
+def check_open(text):
+    """The replay must run with the bitline sources cut off, as the calibration ran."""
+    values = read_figures(text, ["rbl_ohms", "rblb_ohms"])
+    if min(values.values()) < OPEN_OHMS / 2:
+        raise BenchError(f"the bitline sources stayed connected in the replay ({values['rbl_ohms']:g} and {values['rblb_ohms']:g} ohms)")
 
 
 # SIMULATORS
@@ -399,16 +486,20 @@ class StaticSlice:
         return measure_offset(self.decide_after, center, span)
 
     def replay(self, record):
-        """Run the co-simulated calibration again from PWL sources and return the decisions."""
+        """Run the co-simulated calibration again from PWL sources, bitlines floating, and return the decisions."""
         cycles = len(record)
         sources = {f"t{bit}": schedule([level[f"t{bit}"] for level in record], self.vdd) for bit in range(4)}
         sources["calh"] = schedule([level["calh"] for level in record], self.vdd)
         sources["cal"] = schedule([level["cal"] for level in record], self.vdd)
         sources["act"] = sources["cal"]
         sources |= bitline_sources(self.vdd, [0.0] * cycles)
+        self.spice.command(*bitline_resistors(OPEN_OHMS))
         decisions = self.run(FIRST_EDGE + cycles * PERIOD, sources, [cycle_sample_time(cycle) for cycle in range(cycles)],
-                             draw_commands())
-        return decisions, read_draws(self.text)
+                             draw_commands() + resistor_commands())
+        check_open(self.text)
+        draws = read_draws(self.text)
+        self.spice.command(*bitline_resistors(BITLINE_OHMS))
+        return decisions, draws
 
 
 def run_calibration(folder, header, netlist, vdd):
@@ -467,14 +558,20 @@ def main():
                 offsets[trial], hysteresis[trial] = bench.offset(trial, center, span)
             return offsets[trial]
 
-        middle = measure(MID_CODE, 0.0, SEARCH_MV)
-        measure(code, middle - (code - MID_CODE) * NOMINAL_STEP_MV, FAR_MV)
-        upper = middle - measure(MID_CODE + 1, middle - NOMINAL_STEP_MV, NEAR_MV)
-        lower = measure(MID_CODE - 1, middle + upper, NEAR_MV) - middle
-        measure(0, middle + 8 * lower, FAR_MV)
-        measure(1, offsets[0] - lower, NEAR_MV)
-        measure(15, middle - 7 * upper, FAR_MV)
-        measure(14, offsets[15] + upper, NEAR_MV)
+        # MID-CODE AND ITS STEPS
+        # The controller left the trimmed offset near zero, so the code found predicts the untrimmed one.
+        middle = measure(MID_CODE, (code - MID_CODE) * NOMINAL_STEP_MV, FAR_MV)
+        upper = middle - measure(MID_CODE + 1, middle - NOMINAL_STEP_MV, CLOSE_MV)
+        lower = measure(MID_CODE - 1, middle + upper, TIGHT_MV) - middle
+
+        # ENDS
+        measure(0, middle + MID_CODE * lower * LOW_END_RATIO, CLOSE_MV)
+        measure(1, offsets[0] - lower * FIRST_STEP_RATIO, FINE_MV)
+        measure(15, middle - (15 - MID_CODE) * upper * HIGH_END_RATIO, CLOSE_MV)
+        measure(14, offsets[15] + upper * LAST_STEP_RATIO, TIGHT_MV)
+
+        # TRIMMED CODE
+        measure(code, interpolate(offsets, code), CLOSE_MV)
     finally:
         spice.close()
 

@@ -99,12 +99,17 @@ The controls in each kind of cycle are as follows:
      - low
      - low
 
-``sae`` is the NAND of ``ck``, the delayed clock ``ck_late`` and the read-or-calibration flag, so the chain sets its rise and CLK ends it directly. ``qen`` is taken from the first SAE stage, so it rises with SAE. ``wlen`` is gated by ``sae_n``, so it falls as SAE rises in a read.
+``sae_n`` is the NAND of ``ck``, the delayed clock ``ck_late`` and the read-or-calibration flag, so the chain sets its fall and CLK ends it directly. In a read it ends ``wlen`` at once, and SAE follows through ``timing_sae_hold`` and the taper, so the wordline is below the cells' threshold before SAE closes the isolation devices. ``qen`` is taken from the first taper stage, so it rises with SAE. The hold delays SAE's fall as well, which keeps the isolation closed while the precharge restores the bitlines.
 
 SAE delay
 ~~~~~~~~~
 
-The delay sits in ``timing_sae_chain``. It holds two ``timing_sae_stage`` instances (five in the first cut, which gave about 1 V of bitline swing at SAE in the whole macro, see ``failures.rst``), each an inverter pair of 0.42/0.84 um devices at L = 0.35 um. One stage adds about 0.17 ns at tt, 0.25 ns at ss_cold and 0.13 ns at ff_hot. Stages are added or removed there for coarse steps, and the stage length sets the fine step (at L = 0.25 um a stage is about 0.1 ns at tt, at 0.5 um about 0.3 ns). The chain must stay shorter than the 5 ns low phase.
+Two chains of ``timing_sae_stage`` instances set the read. Each stage is an inverter pair of 0.42/0.84 um devices whose channel length sets its delay. At L = 0.35 um a stage adds about 0.17 ns at tt, 0.25 ns at ss_cold and 0.13 ns at ff_hot (at 0.25 um about 0.1 ns at tt, at 0.5 um about 0.3 ns).
+
+- ``timing_sae_chain`` sets how long the wordline stays on. It holds one stage at L = 0.35 um and one at 0.2 um. The first cut had five long stages, which gave about 1 V of bitline swing (``failures.rst``).
+- ``timing_sae_hold`` holds SAE for two long stages after the wordline has been ended, so that the wordline is below 0.45 V at least 0.1 ns before SAE reaches 65% of VDDP at every corner.
+
+Both chains together must stay shorter than the 5 ns low phase.
 
 Sizes
 ~~~~~

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, against the specification alone, by working concrete cases through it. A second reading of the plan added the cases R1 to R5. Each case below held against the plan as it then stood. The fix is in the design from its first cut, and the last column names the bench or row that covers it. A row that is not built yet is named by its entry in ``signoff/pending``.
+The plan was reviewed before any circuit existed, against the specification alone, by working concrete cases through it. A second reading of the plan added the cases R1 to R5. Rows 11 to 19 come from a review of the first circuit's runs and of the changes that followed it. Each case below held against the plan as it then stood. The fix is in the design from its first cut, and the last column names the bench or row that covers it. A row that is not built yet is named by its entry in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,48 @@ The plan was reviewed before any circuit existed, against the specification alon
      - moderate
      - The controller's clock is gated by its own READY, which changes only while CLK is low. What it still draws (leakage) is to be taken from the routed netlist's power report.
      - march (``read_energy``, transistors only). The controller's share is not built yet: ``kimtrimsram:spec:controller_route``.
+   * - 11
+     - A read at ss_cold. SAE drove the isolation gates and the tail together, so the tail conducted while the isolation was still on and the latch pulled the losing bitline from 1.75 V to 0.82 V. ``bl_diff_mv``, taken at SAE's 50% crossing, reported 259 mV where the cells had developed 58 mV when SAE left 10% of VDD.
+     - serious
+     - SAE closes the isolation devices, and each VLSA turns its tail on only after a local delay, ANDed with SAE so that the tail turns off as soon as SAE falls. The differential is taken where SAE leaves 10% of VDDP. The wordline time was set again for at least 60 mV at every corner.
+     - march (``bitline_differential`` at five corners, project row ``bitline_disturbance``).
+   * - 12
+     - The offset bench calibrated with both bitlines held at VDD through 1 kOhm from ideal sources, while the macro calibrates on a floating, equalized pair with 16 cells on it, so the bench's code was not shown to be the macro's.
+     - serious
+     - The bench calibrates the slice on its column of cells, with precharge and equalize driven as the timing block drives them in calibration and no source on a bitline. Only the offset search applies a differential through a source impedance.
+     - offset (``offset_after_trim``, ``trim_range`` at five corners, 30 samples).
+   * - 13
+     - PD low while VDD ramps over 10 us at ss, 1.98 V, 85 C. PGOOD reaches 0.90 V before its final rise, while it stays near 0 V at the five named corners.
+     - moderate
+     - To be mended or explained, and kept as a row of the crossings configuration. The port table asks for PD high throughout the VDD ramp.
+     - Not built yet: ``crossings`` in ``signoff/pending``.
+   * - 14
+     - In power-down at tt SAE sits at -0.3 V, pulled below ground through the isolation gates by the falling bitlines while its driver is unpowered.
+     - minor
+     - To be clamped or explained in the notes.
+     - Not built yet: ``sae_power_down`` in ``signoff/pending``.
+   * - 15
+     - The limits named sf at 1.62 V, -40 C and fs at 1.98 V, 85 C. In this kit sf has the faster NMOS, so those were the easy corners for a write and for a read disturb.
+     - moderate
+     - The limits now name fs_cold and sf_hot, and every row runs there.
+     - Every row at fs_cold and sf_hot (``design_notes.rst``).
+   * - 16
+     - A disturbance row that holds the bitlines within 50 mV after the sense instant fails on a correct circuit, because a wordline that ends from SAE takes 0.25 ns to fall at ss_cold and its cell moves the isolated bitline by hundreds of millivolts.
+     - serious
+     - The wordline ends two delay stages before SAE, so it is below the cells' threshold before the isolation closes at every corner. The row judges the loss of BL - BLB against the data from the wordline's fall below 0.45 V until SAE falls or PCB falls through 90% of VDD, whichever is first, because the precharge starts before SAE falls.
+     - march, project row ``bitline_disturbance``.
+   * - 17
+     - The sense instant lies inside the wordline's rising edge, so a model that integrates a constant I_ON from the threshold crossing gives 2.4 to 3.7 times the charge.
+     - serious
+     - The model takes the cell current at several wordline voltages and integrates it along the recorded wordline waveform.
+     - Not built yet: ``kimtrimsram:spec:model_agreement``.
+   * - 18
+     - An extraction that lists every finger as its own device brings a macro run to about 5,200 instances and 4.2 GB, so CI could not close in 30 minutes.
+     - serious
+     - Memory per run and simulated time are to be cut before the extraction goes in, and the device count and memory measured with it. ``m=`` stays off every device that mismatch should reach.
+     - Not built yet: ``column_slice_layout`` and ``ci_time`` in ``signoff/pending``.
+   * - 19
+     - A flow that constrains the trim code, CAL and CALH against the next sense enable passes a weight-4 line that switches 0.3 ns after the rising edge, which leaves about 25 mV of false differential on a node that is restored only while CLK is low.
+     - moderate
+     - The required time is the rising edge less the precharge restore time measured at ss_cold.
+     - Not built yet: ``kimtrimsram:spec:controller_slack_slow``.

@@ -42,3 +42,10 @@ Whole-macro runs killed for memory
 ----------------------------------
 
 The first full sign-off run started ten whole-macro runs on eight cores, and the kernel killed five of them (exit code -9). Each ngspice run of the macro held 4.2 GB. Every instance of a kit transistor carries its own copy of the model's binned cards, about 0.8 MB, and the macro had 5,155 of them. The trim banks now have one switch and one restore device of as many fingers per weight instead of one per unit, with the junctions of the units summed, which takes 704 devices out and a run to 3.7 GB. CI runs the sign-off on at most five cores, so that the whole-macro runs fit in memory.
+
+Sense amplifier decided with the bitlines attached
+--------------------------------------------------
+
+SAE drove the isolation gates and the tail together. The tail conducted while the isolation devices were still on, so the latch decided with about 20 fF of bitline on each node and pulled the losing bitline from about 1.75 V to 0.82 V in every read at tt. ``bl_diff_mv`` was taken at SAE's 50% crossing and counted that pull-down as signal (259 mV at ss_cold, where the cells had developed 58 mV when SAE left 10%). The wordline also stayed on until SAE, so a cell kept discharging a bitline that had already lost its sense node. SAE now closes the isolation devices alone, and the tail follows inside each VLSA after two slow inverters and an AND with SAE. The wordline is ended two delay stages before SAE rises. The differential is taken where SAE leaves 10% of VDDP, and a project row (``bitline_disturbance``) holds the bitlines still from the wordline's fall until SAE falls or the precharge starts.
+
+A first version of that row ended its window at the precharge's 50% point and reported 40 mV at tt. The precharge PMOS already conducts well above 50% of PCB, and the loss was the precharge itself restoring the low bitline. The window now ends where PCB falls through 90% of VDD.

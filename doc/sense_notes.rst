@@ -29,7 +29,7 @@ Ports
 Sense amplifier
 ---------------
 
-The PMOS isolation devices let SN and SNB follow the bitlines while SAE is low. SAE turns them off and turns on the NMOS tail. Two plain inverters watch the sense nodes, and NAND gates with SAE turn their outputs into the set and reset of the decision latch, so a write (SAE low, nodes pulled down with the bitline) never reaches ``dec``. The Q latch takes the same inverter outputs gated by ``qen``, and its reset by ``qrst`` wins over a set.
+The PMOS isolation devices let SN and SNB follow the bitlines while SAE is low. SAE turns them off, and the NMOS tail follows only after two slow inverters inside the VLSA, so the latch decides on its own nodes and never pulls a bitline. The tail's gate is the AND of SAE and its delayed copy, so it turns off as soon as SAE falls, before the isolation devices reconnect the nodes to the bitlines. Two plain inverters watch the sense nodes, and NAND gates with SAE turn their outputs into the set and reset of the decision latch, so a write (SAE low, nodes pulled down with the bitline) never reaches ``dec``. The Q latch takes the same inverter outputs gated by ``qen``, and its reset by ``qrst`` wins over a set.
 
 .. list-table::
    :header-rows: 1
@@ -49,6 +49,12 @@ The PMOS isolation devices let SN and SNB follow the bitlines while SAE is low. 
    * - tail ``xtail``
      - 0.5 / 0.15
      - A weak tail keeps the smaller pair at a low I/gm, which holds the step at code 8 near 3.2 mV on a node without fixed MIM.
+   * - tail delay ``xtd1``, ``xtd2``
+     - 0.42 N, 0.84 P at L = 0.35
+     - About 0.1 ns a stage at tt. The tail reaches 10% of VDDP 0.13 ns (ff_hot) to 0.29 ns (ss_cold) after SAE reaches 65%, where the isolation is off.
+   * - tail gate ``xtg_*``
+     - minimum NAND2 and inverter
+     - Its load is the 0.5 um tail gate.
    * - sense inverters
      - 0.84 N, 0.42 P
      - Switching point near 0.7 V, under the winner's lowest point (1.27 V in calibration at tt).

@@ -39,8 +39,11 @@ xeqb eqb_n eqb vddp vss timing_inv wn=1 wp=2 $ 16 equalizer gates and 12 fF of w
 
 * SAE CHAIN
 xsae_chain ck ck_late vddp vss timing_sae_chain
-xsae_n ck ck_late sense sae_n vddp vss timing_nand3 wn=1.26 wp=0.84 $ CLK ends SAE directly, not through the chain
-xsae_1 sae_n sae_1 vddp vss timing_inv wn=0.84 wp=1.68 $ taper to the SAE driver
+xsae_n ck ck_late sense sae_n vddp vss timing_nand3 wn=1.26 wp=0.84 $ CLK ends the read directly, not through the chain
+* SAE waits for the wordline to fall below the cells' threshold, so that no cell acts on a bitline after
+* the isolation has closed and the differential is all in the bitlines when the sense amplifier starts.
+xsae_hold sae_n sae_nd vddp vss timing_sae_hold
+xsae_1 sae_nd sae_1 vddp vss timing_inv wn=0.84 wp=1.68 $ taper to the SAE driver
 xsae_2 sae_1 sae_2 vddp vss timing_inv wn=2.5 wp=5 $ taper to the SAE driver
 xsae sae_2 sae vddp vss timing_inv wn=6 wp=12 $ 16 isolation pairs, tails and latch gates, about 400 fF
 
@@ -49,7 +52,7 @@ xqen_n sae_1 read qen_n vddp vss timing_nand2 wn=0.84 wp=0.84 $ reads only, matc
 xqen qen_n qen vddp vss timing_inv wn=2 wp=4 $ 16 Q latches and 12 fF of wire
 
 * WORDLINE ENABLE
-* sae_n ends WLEN in reads, so the wordline falls as SAE rises. In writes sae_n stays high and CLK ends WLEN.
+* sae_n ends WLEN in reads, two delay stages before SAE rises. In writes sae_n stays high and CLK ends WLEN.
 xwlen_n ck access sae_n wlen_n vddp vss timing_nand3 wn=1.26 wp=1 $ drives the output inverter
 xwlen wlen_n wlen vddp vss timing_inv wn=3 wp=6 $ 16 row gates, 32 write driver gates and wire, about 170 fF
 
@@ -90,22 +93,23 @@ cw_cclk cclk vss 20f $ 100 um to the controller
 .ends timing
 
 * SAE DELAY
-* The SAE delay is set here alone: each stage adds about 0.17 ns at tt and 0.25 ns at ss_cold.
-* Two stages put SAE about 0.25 ns after the wordline's 50% point at tt. More stages only widen the
-* swing, which costs read energy.
-* Add or remove stages for coarse steps, or change the channel length in timing_sae_stage for fine ones.
+* Each long stage adds about 0.17 ns at tt and 0.25 ns at ss_cold, a short one about a third of that.
+* timing_sae_chain sets how long the wordline stays on, and timing_sae_hold holds SAE until the
+* wordline has fallen. Stages in timing_sae_chain widen the swing, which costs read energy.
 .subckt timing_sae_chain in out vddp vss
-xstage0 in mid1 vddp vss timing_sae_stage
-xstage1 mid1 out vddp vss timing_sae_stage
+xstage0 in mid1 vddp vss timing_sae_stage l=0.35
+xstage1 mid1 out vddp vss timing_sae_stage l=0.2
 .ends timing_sae_chain
-
-.subckt timing_sae_stage in out vddp vss
-xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the stage delay
-xp1 mid in vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel sets the stage delay
-xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the stage delay
-xp2 out mid vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel sets the stage delay
+.subckt timing_sae_hold in out vddp vss
+xstage0 in mid1 vddp vss timing_sae_stage l=0.35
+xstage1 mid1 out vddp vss timing_sae_stage l=0.35
+.ends timing_sae_hold
+.subckt timing_sae_stage in out vddp vss params: l=0.35
+xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={l} ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ channel length sets the stage delay
+xp1 mid in vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l={l} ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={l} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp2 out mid vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l={l} ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends timing_sae_stage
-
 * DATA LATCH
 * dr follows D while CLK is low and holds from the rising edge, so it is settled before WLEN and WEN rise.
 .subckt timing_data d q ck ck_b vddp vss

@@ -10,7 +10,22 @@ xn_sn sn snb tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58
 xn_snb snb sn tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches xn_sn
 xp_sn sn snb vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns on only after the NMOS pair has decided, so its mismatch enters attenuated, and 1 um restores the winner's dip with less load
 xp_snb snb sn vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xp_sn
-xtail tail sae vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak tail keeps the smaller pair at a low I/gm, which holds the trim step at 3.2 mV on a node without fixed MIM
+xtail tail tail_g vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak tail keeps the smaller pair at a low I/gm, which holds the trim step at 3.2 mV on a node without fixed MIM
+
+* TAIL DELAY
+* SAE closes the isolation devices, and the tail follows only after two slow inverters have seen SAE
+* high, so the latch decides on its own nodes and never pulls a bitline. The AND with SAE itself turns
+* the tail off at once when SAE falls, before the isolation opens the nodes to the bitlines again.
+xtd1_n sae_b sae vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the delay, about 0.1 ns a stage at tt
+xtd1_p sae_b sae vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel sets the delay
+xtd2_n sae_d sae_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the delay
+xtd2_p sae_d sae_b vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel sets the delay
+xtg_na tail_n sae tg_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum NAND2, its load is one small gate
+xtg_nb tg_mid sae_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum NAND2
+xtg_pa tail_n sae vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum NAND2, SAE's fall turns the tail off through this device
+xtg_pb tail_n sae_d vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum NAND2
+xtg_n tail_g tail_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives the 0.5 um tail gate
+xtg_p tail_g tail_n vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
 
 * SENSE INVERTERS
 * Plain inverters on the sense nodes, gated with SAE one stage later. A gate with SAE in series

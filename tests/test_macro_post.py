@@ -27,8 +27,10 @@ class Run:
 
     def __init__(self, stop=60e-9):
         self.time = np.arange(0, stop, 5 * STEP)
-        self.vectors = {"v(clk)": np.zeros_like(self.time), "v(xdut.sae)": np.zeros_like(self.time),
+        self.vectors = {"v(clk)": np.zeros_like(self.time), "v(xdut.sae)": np.zeros_like(self.time), "v(xdut.pcb)": np.zeros_like(self.time),
                         "v(vddp)": np.full_like(self.time, VDD), "i(vsupply)": np.full_like(self.time, -1e-3)}
+        for row in range(16):
+            self.vectors[f"v(xdut.wl{row})"] = np.zeros_like(self.time)
         for bit in range(16):
             self.vectors[f"v(q{bit})"] = np.zeros_like(self.time)
             self.vectors[f"v(xdut.bl{bit})"] = np.full_like(self.time, VDD)
@@ -43,15 +45,23 @@ class Run:
         self.cycle += 1
         return rising
 
-    def read(self, address, word, access=2.5e-9, differential=0.1, previous=0, ready=1, swap=False):
+    def read(self, address, word, access=2.5e-9, differential=0.1, previous=0, ready=1, swap=False, latch=0.0, pull=0.0):
+        """The cells' differential appears 0.5 ns after the edge. The wordline is on from 0.5 to 1.2 ns and
+        SAE from 1.5 to 5 ns, and the precharge is off from 0 to 5 ns and restores the bitlines by 5.5 ns. latch adds to the differential once SAE is at half its swing; pull takes
+        from it, against the data, at 1.3 ns, after the wordline has fallen."""
         rising = self.access("read", address, 65535, ready)
+        self.vectors["v(xdut.pcb)"] += pulses(self.time, [rising], [rising + 5e-9])
         sae = rising + 1.5e-9
         self.vectors["v(xdut.sae)"] += pulses(self.time, [sae], [rising + 5e-9])
+        self.vectors[f"v(xdut.wl{address})"] += pulses(self.time, [rising + 0.5e-9], [rising + 1.2e-9])
         for bit in range(16):
             value = word >> bit & 1
             low = "v(xdut.bl{})" if (value == 0) != swap else "v(xdut.blb{})"
-            window = (self.time > rising + 0.5e-9) & (self.time < rising + 5e-9)
+            high = "v(xdut.blb{})" if (value == 0) != swap else "v(xdut.bl{})"
+            window = (self.time > rising + 0.5e-9) & (self.time < rising + 5.5e-9)
             self.vectors[low.format(bit)][window] = VDD - differential
+            self.vectors[low.format(bit)][(self.time > sae) & window] -= latch
+            self.vectors[high.format(bit)][(self.time > rising + 1.3e-9) & window] -= pull
             before = previous >> bit & 1
             if value != before:
                 self.vectors[f"v(q{bit})"] += (edge(self.time, rising + access) if value else edge(self.time, rising + access, rising=False) - VDD)
@@ -232,3 +242,47 @@ def test_main_refuses_a_missing_schedule(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     with pytest.raises(ScheduleError):
         macro_post.main(["macro_post.py", "march"])
+
+
+def test_differential_is_taken_before_the_latch_acts(tmp_path):
+    run = Run()
+    run.access("write", 0, 1)
+    run.read(0, 1, differential=0.07, latch=0.5)
+    figures = march_figures(*run.finish(tmp_path))
+    assert figures["bl_diff_mv"] == pytest.approx(70, abs=0.5)
+
+
+def test_disturbance_counts_a_pull_against_the_data(tmp_path):
+    run = Run()
+    run.access("write", 0, 1)
+    run.read(0, 1, differential=0.1, pull=0.03)
+    figures = march_figures(*run.finish(tmp_path))
+    assert figures["bl_disturb_mv"] == pytest.approx(30, abs=0.5)
+
+
+def test_disturbance_ignores_a_change_with_the_data(tmp_path):
+    run = Run()
+    run.access("write", 0, 1)
+    run.read(0, 1, differential=0.1, latch=0.5)
+    figures = march_figures(*run.finish(tmp_path))
+    assert figures["bl_disturb_mv"] == pytest.approx(0, abs=0.5)
+
+
+@pytest.mark.parametrize("order", [(0.01, 0.04), (0.04, 0.01)])
+def test_largest_disturbance_is_taken_in_either_order(tmp_path, order):
+    run = Run()
+    run.access("write", 0, 1)
+    run.access("write", 1, 2)
+    run.read(0, 1, pull=order[0])
+    run.read(1, 2, pull=order[1], previous=1)
+    figures = march_figures(*run.finish(tmp_path))
+    assert figures["bl_disturb_mv"] == pytest.approx(40, abs=0.5)
+
+
+def test_read_without_a_wordline_fall_fails(tmp_path):
+    run = Run()
+    run.access("write", 0, 1)
+    run.read(0, 1)
+    run.vectors["v(xdut.wl0)"][:] = 0.0
+    with pytest.raises(WaveError):
+        march_figures(*run.finish(tmp_path))

@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -7,7 +8,7 @@ import offset
 
 CASES = Path(__file__).resolve().parent / "cases"
 VDD = 1.8
-CASE_VDD = 1.98             # the logs in cases/ come from an ff_hot run
+CASE_VDD = 1.8              # the logs in cases/ come from a tt run
 
 
 # SYNTHETIC SLICES
@@ -56,7 +57,7 @@ def test_offset_through_bitline_levels():
 
 
 def test_predicted_window_that_misses_falls_back():
-    measured, _ = offset.measure_offset(slice_with(-20.4), center=10.0, span=offset.NEAR_MV)
+    measured, _ = offset.measure_offset(slice_with(-20.4), center=10.0, span=offset.CLOSE_MV)
     assert abs(measured + 20.4) <= offset.RESOLUTION_MV / 2
 
 
@@ -65,6 +66,67 @@ def test_threshold_outside_window_raises():
         offset.find_threshold(lambda test: int(test > 80.0), -64.0, 64.0)
     with pytest.raises(offset.OutOfWindow):
         offset.find_threshold(lambda test: int(test > -70.0), -64.0, 64.0)
+
+
+def test_miss_tells_the_side():
+    with pytest.raises(offset.OutOfWindow) as above:
+        offset.find_threshold(lambda test: int(test > 5.0), -1.0, 1.0)
+    with pytest.raises(offset.OutOfWindow) as below:
+        offset.find_threshold(lambda test: int(test > -5.0), -1.0, 1.0)
+    assert (above.value.side, below.value.side) == (1, -1)
+
+
+# SEARCH RUNS
+
+def counting(threshold):
+    calls = []
+
+    def decide(test):
+        calls.append(test)
+        return int(test > threshold)
+    return decide, calls
+
+
+@pytest.mark.parametrize("span, runs", [(1.0, 3), (1.5, 4), (2.0, 4), (8.0, 6), (64.0, 9)])
+def test_window_that_holds_the_threshold_costs_log2_runs(span, runs):
+    decide, calls = counting(0.3)
+    assert abs(offset.search(decide, 0.0, span) - 0.3) <= offset.RESOLUTION_MV / 2
+    assert len(calls) == runs
+
+
+@pytest.mark.parametrize("true_mv, center", [(37.3, -5.0), (-51.8, 3.0), (0.9, -0.6), (63.6, 0.0), (-63.6, 10.0)])
+def test_missed_window_moves_toward_the_threshold(true_mv, center):
+    decide, calls = counting(true_mv)
+    assert abs(offset.search(decide, center, offset.TIGHT_MV) - true_mv) <= offset.RESOLUTION_MV / 2
+    assert len(calls) < 40
+
+
+@pytest.mark.parametrize("true_mv", [0.8, -0.8, 0.95, -0.95])
+def test_threshold_next_to_a_missed_window_is_found(true_mv):
+    decide, calls = counting(true_mv)
+    assert abs(offset.search(decide, 0.0, offset.TIGHT_MV) - true_mv) <= offset.RESOLUTION_MV / 2
+    assert len(calls) <= 8
+
+
+@pytest.mark.parametrize("true_mv", [80.0, -70.0, 64.1])
+def test_threshold_outside_whole_window_raises_after_moving(true_mv):
+    decide, _ = counting(true_mv)
+    with pytest.raises(offset.OutOfWindow):
+        offset.search(decide, 0.0, offset.CLOSE_MV)
+
+
+@pytest.mark.parametrize("true_mv", [-1.3, -0.2, 0.07, 0.61, 1.1])
+def test_uneven_window_keeps_resolution(true_mv):
+    decide, _ = counting(true_mv)
+    assert abs(offset.search(decide, 0.0, offset.FINE_MV) - true_mv) <= offset.RESOLUTION_MV / 2
+
+
+def test_interpolate_follows_a_quadratic_profile():
+    def profile(code):
+        return 36.0 - 4.6 * code + 0.06 * code ** 2
+    offsets = {code: profile(code) for code in (0, 1, 7, 8, 9, 14, 15)}
+    for code in range(16):
+        assert offset.interpolate(offsets, code) == pytest.approx(profile(code))
 
 
 def test_bitline_levels_lower_one_side():
@@ -106,14 +168,89 @@ def test_worst_keeps_sign_of_largest_magnitude(values, expected):
     assert offset.worst(values) == expected
 
 
+# DECKS
+
+def deck(calibration):
+    return offset.slice_deck("header.spice", "cells.spice", calibration)
+
+
+def elements(lines):
+    return [line.split() for line in lines if line and line[0].isalpha()]
+
+
+def test_calibration_deck_holds_no_source_on_a_bitline():
+    on_bitlines = [words[0] for words in elements(deck(True)) if {"bl", "blb"} & set(words[1:])]
+    assert on_bitlines == ["xcol", "xslice"]
+
+
+def test_search_deck_drives_the_bitlines_through_resistors():
+    on_bitlines = [words[0] for words in elements(deck(False)) if {"bl", "blb"} & set(words[1:])]
+    assert on_bitlines == ["xcol", "xslice", "sbl", "sblb"]
+    fed = [words[0] for words in elements(deck(False)) if {"bl_fed", "blb_fed"} & set(words[1:])]
+    assert fed == ["rbl", "rblb", "sbl", "sblb"]
+
+
+def test_search_sources_let_go_before_sae():
+    release = next(words for words in elements(deck(False)) if words[0] == "vrelease")
+    assert release[3:5] == ["pulse({vdd}", "0"]
+    assert offset.FIRST_EDGE + offset.SAE_DELAY - 0.3e-9 < float(release[5]) < offset.FIRST_EDGE + offset.SAE_DELAY
+
+
+def test_both_decks_hold_the_same_devices_in_the_same_order():
+    def devices(lines):
+        return [line for line in lines if line.startswith((".include", "x", ".ic"))]
+    calibration, search = devices(deck(True)), devices(deck(False))
+    assert calibration == search
+    assert [line.split()[0] for line in calibration if line.startswith("x")] == ["xcol", "xslice"]
+
+
+def test_column_cells_start_stored_and_wordlines_held_low():
+    lines = deck(True)
+    for row in range(offset.ROWS):
+        assert f".ic v(xcol.xcell{row}.q)=0 v(xcol.xcell{row}.qb)={{vdd}}" in lines
+        drivers = [words for words in elements(lines) if f"wl{row}" in words[1:] and words[0] != "xcol"]
+        assert drivers == [[f"rwl{row}", f"wl{row}", "0", str(offset.WORDLINE_OHMS)]]
+
+
+def control_level(lines, pin, **levels):
+    """A control pin's source level for node levels given in units of VDD."""
+    source = next(line for line in lines if line.startswith(f"b{pin} "))
+    expression = source.split("=", 1)[1].replace("/v(vdd)", "")
+    return eval(re.sub(r"v\((\w+)\)", lambda node: str(levels[node.group(1)]), expression))
+
+
+@pytest.mark.parametrize("clk", [0, 1])
+def test_calibration_cycle_floats_the_equalized_pair_while_clk_is_high(clk):
+    lines = deck(True)
+    assert control_level(lines, "pcb", clk=clk, act=1) == clk
+    assert control_level(lines, "eqb", clk=clk, act=1, cal=1) == 0
+
+
+def test_read_cycle_releases_the_equalizer_while_clk_is_high():
+    lines = deck(False)
+    assert control_level(lines, "eqb", clk=1, act=1, cal=0) == 1
+    assert control_level(lines, "eqb", clk=0, act=1, cal=0) == 0
+
+
+def test_idle_cycle_keeps_the_precharge_on():
+    assert control_level(deck(True), "pcb", clk=1, act=0) == 0
+
+
+def test_draw_probes_span_column_and_slice():
+    assert offset.DRAW_PROBES[0].startswith("@m.xcol.xcell0.")
+    assert offset.DRAW_PROBES[1].startswith("@m.xcol.xcell15.")
+    assert offset.DRAW_PROBES[-1].startswith("@m.xslice.xdb_p.")
+
+
 # CALIBRATION LOG
 
 def test_calibration_log_gives_code_and_draws():
     record, draws = offset.read_calibration_log(CASES / "offset_calibration.log", CASE_VDD)
     cycles, code = offset.search_cycles(record)
     assert cycles == [4, 5, 6, 7]
-    assert [record[cycle]["dec"] for cycle in cycles] == [1, 0, 0, 0]
-    assert code == 7
+    assert [record[cycle]["code"] for cycle in cycles] == [8, 12, 10, 11]
+    assert [record[cycle]["dec"] for cycle in cycles] == [0, 1, 0, 1]
+    assert code == 10
     assert len(draws) == len(offset.DRAW_PROBES)
     assert all(math.isfinite(value) for value in draws)
 
@@ -136,6 +273,21 @@ def test_different_draws_are_caught():
     assert offset.same_draws(draws, list(draws))
     assert not offset.same_draws(draws, draws[:-1] + [draws[-1] * 1.001])
     assert not offset.same_draws(draws, draws[:-1])
+
+
+# REPLAY LOG
+
+def test_replay_with_bitlines_open_gives_draws():
+    text = (CASES / "offset_replay.log").read_text()
+    offset.check_log(text)
+    offset.check_open(text)
+    assert len(offset.read_draws(text)) == len(offset.DRAW_PROBES)
+
+
+@pytest.mark.parametrize("name", ["offset_replay_connected.log", "offset_search_step.log"])
+def test_replay_with_bitlines_connected_or_unknown_raises(name):
+    with pytest.raises(offset.BenchError):
+        offset.check_open((CASES / name).read_text())
 
 
 # SEARCH LOG
