@@ -107,7 +107,7 @@ SAE delay
 Two chains of ``timing_sae_stage`` instances set the read. Each stage is an inverter pair of 0.42/0.84 um devices whose channel length sets its delay. At L = 0.35 um a stage adds about 0.17 ns at tt, 0.25 ns at ss_cold and 0.13 ns at ff_hot (at 0.25 um about 0.1 ns at tt, at 0.5 um about 0.3 ns).
 
 - ``timing_sae_chain`` sets how long the wordline stays on. It holds one stage at L = 0.35 um and one at 0.2 um. The first cut had five long stages, which gave about 1 V of bitline swing (``failures.rst``).
-- ``timing_sae_hold`` holds SAE for two long stages after the wordline has been ended, so that the wordline is below 0.45 V at least 0.1 ns before SAE reaches 65% of VDDP at every corner.
+- ``timing_sae_hold`` holds SAE for two long stages after the wordline has been ended, so that the wordline is below 0.45 V 0.15 ns (ff_hot) to 0.31 ns (ss_cold) before SAE reaches 65% of VDDP (march runs of commit 6696042).
 
 Both chains together must stay shorter than the 5 ns low phase.
 
@@ -159,7 +159,73 @@ The lines that cross the 16 columns carry 12 fF each (``cw_pcb``, ``cw_eqb``, ``
 Results
 ~~~~~~~
 
-``benches/timing.sp`` is typed out by ``benches/make_timing_bench.py``. It loads the block with 16 ``column_slice`` instances (25 fF on each bitline, trim code 1000, clamp low), the ``row_decoder`` with 60 fF on each wordline and 10 fF on ``cclk``. It runs idle, calibration, write, read, idle, write, read and idle cycles. Every pin changes 0.2 ns after the clock's 50% point, so every capture is also a hold test. Delays are from the 50% point of the clock pin to the 50% point of the line. These runs were made with the first-cut chain of five stages and the first-cut column slice, so the ``sae``, ``qen`` and read ``wlen`` rows are about 0.5 ns later than the present design, whose SAE rises about 0.8 ns after the edge at tt in the march bench.
+``benches/timing.sp`` is typed out by ``benches/make_timing_bench.py``. It loads the block with 16 ``column_slice`` instances (25 fF on each bitline, trim code 1000, clamp low), the ``row_decoder`` with 60 fF on each wordline and 10 fF on ``cclk``. It runs idle, calibration, write, read, idle, write, read and idle cycles. Every pin changes 0.2 ns after the clock's 50% point, so every capture is also a hold test. Delays are from the 50% point of the clock pin to the 50% point of the line. The present design gave these figures, one run a corner on commit 6696042 (ns unless noted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - tt
+     - ss_cold
+     - ff_hot
+     - fs_cold
+     - sf_hot
+   * - ``wlen`` rise, read
+     - 0.34
+     - 0.46
+     - 0.28
+     - 0.39
+     - 0.31
+   * - ``wlen`` fall, read
+     - 0.69
+     - 0.96
+     - 0.56
+     - 0.80
+     - 0.62
+   * - ``sae`` rise, read
+     - 1.06
+     - 1.52
+     - 0.86
+     - 1.24
+     - 0.96
+   * - ``sae`` rise after ``wlen`` fall
+     - 0.37
+     - 0.56
+     - 0.30
+     - 0.44
+     - 0.35
+   * - ``sae`` rise, calibration
+     - 1.06
+     - 1.52
+     - 0.85
+     - 1.24
+     - 0.96
+   * - ``sae`` fall (from the falling edge)
+     - 0.80
+     - 1.13
+     - 0.64
+     - 0.92
+     - 0.73
+   * - ``pcb`` fall (from the falling edge)
+     - 0.28
+     - 0.39
+     - 0.24
+     - 0.33
+     - 0.26
+   * - ``qen``
+     - 1.04
+     - 1.48
+     - 0.83
+     - 1.21
+     - 0.93
+   * - ``glitch_v`` (V)
+     - 0.02
+     - 0.01
+     - 0.03
+     - 0.02
+     - 0.03
+
+``capture_errors`` is 0 at every corner. The larger table below is from the first cut, with a chain of five stages and the first-cut column slice, and its ``sae``, ``qen`` and read ``wlen`` rows no longer apply.
 
 .. list-table::
    :header-rows: 1
@@ -298,6 +364,15 @@ When PD rises, ``pdb`` lifts the main gate through an 8 um PMOS and the weak gat
 The VDD level detector covers a slow VDD ramp with PD low, where the header follows VDD and the VDDP test alone would release the reset at a few hundred millivolts. An NMOS diode drops one threshold from VDD, and a skewed inverter senses the result, so ``vdd_ok`` waits for roughly two NMOS thresholds. The detector is cut off by ``xvd_en`` in power-down. Below about 0.5 V of VDD the detector's output is undefined, which is harmless because nothing in the macro runs there.
 
 CLAMP is a NAND3 of ``pdb``, ``pgood`` and ``settled`` with two inverters after it. ``settled`` may float while VDDP is off, but ``pdb`` low holds the NMOS stack open, so no level on ``settled`` can draw current or release CLAMP.
+
+Nets of the gated domain below ground
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+When VDDP and the bitlines collapse at power-down, the isolation gates couple SAE below ground while its driver is unpowered. In the wake runs of commit 6696042 SAE reaches -0.26 V (sf_hot, ss_cold) to -0.36 V (ff_hot) as the domain falls, and drifts back towards -0.13 to -0.25 V through the 300 ns power-down. We add no clamp, for three reasons:
+
+- The only junctions that this forward-biases are the small drains of the SAE driver's NMOS, at 0.36 V at most, where they pass a leakage-level current. The standby bench measures the power-down current in this state (0.033 uA at ff_hot for the whole macro).
+- Every gate on SAE is then either an NMOS that is held off harder or an isolation PMOS between two discharged nodes.
+- SAE is back above -20 mV within 1.2 ns of PD falling at every corner, long before the clamps open, and the wake rows hold at every corner.
 
 Gated domain
 ~~~~~~~~~~~~

@@ -14,44 +14,58 @@ The macro follows the plan with these differences:
 - CS is ANDed with READY and with the inverse of CAL ahead of its latch, so an access counts only if READY was high before the edge and never during calibration.
 - The controller acts on the falling edge. Trim codes, CAL and CALH change while CLK is low and settle during precharge, and the controller reads the decision taps at the same falling edge.
 - The controller's clock is CLK gated by its own READY, which changes only while CLK is low, so the controller draws no clock energy after calibration.
-- The SAE chain is two stages long. SAE rises about 0.8 ns after the clock edge at tt and ends WLEN in reads.
+- The wordline is ended in a read two delay stages before SAE rises, so it is below the cells' threshold before SAE closes the isolation devices. SAE rises about 1.06 ns after the clock edge at tt (timing bench).
+- SAE drives only the isolation devices and a local delay in each VLSA, and the tail follows that delay. The latch decides on its own nodes, and the bitlines keep what the cells developed (``failures.rst``).
 - The sense nodes carry no fixed MIM. The trim bank is most of each node, and the latch pair and tail were cut to meet the read energy (see ``sense_notes.rst``).
 - PD must be high while VDD ramps. The power-good detector also waits for VDD itself (between 0.76 V at ff_hot and 1.36 V at ss_cold on a 10 us ramp, benches/power_up.sp), but a wake-up during the ramp would calibrate at that VDD.
 
 Budgets measured
 ----------------
 
-.. list-table:: march bench, schematic, one signoff sim run at each corner
+The figures below are from the schematics of commit 6696042, one ``signoff sim`` run of each bench at each corner on 2026-12-24. The bitline differential is taken where SAE leaves 10% of VDDP, before the sense amplifier acts on the bitlines.
+
+.. list-table:: march bench, schematic
    :header-rows: 1
 
    * - Figure
      - Plan
      - tt
      - ss_cold
-     - sf_cold
-     - fs_hot
+     - ff_hot
+     - fs_cold
+     - sf_hot
    * - read access (ns)
      - 2.7 at ss_cold
-     - 1.64
-     - 2.53
-     - 2.13
-     - 1.50
-   * - bitline differential at SAE (mV)
+     - 2.08
+     - 3.18
+     - 1.59
+     - 2.51
+     - 1.86
+   * - bitline differential at the sense onset (mV)
      - 100 to 250
-     - 252
-     - 259
-     - 406
-     - 196
+     - 193
+     - 141
+     - 223
+     - 146
+     - 227
+   * - bitline loss after the wordline falls (mV)
+     -
+     - 6.1
+     - 5.9
+     - 6.9
+     - 4.2
+     - 8.5
    * - read energy (pJ)
      - 7.9 at tt
-     - 7.83
-     - 6.49
-     - 6.20
-     - 10.10
+     - 8.05
+     - 6.53
+     - 10.29
+     - 6.34
+     - 9.94
 
-The sf_cold and fs_hot columns are runs under an earlier copy of the limits, before it named fs_cold and sf_hot as the memory corners. Every word read back at each of these corners. The ff_hot figures of the present design are those of the sign-off run in the README. The read energy is held only at tt. It is highest at fs_hot (1.98 V, 85 C).
+Every word read back at every corner. The read energy is held only at tt, and it is highest at ff_hot and sf_hot (1.98 V, 85 C). The first circuit took the differential at SAE's 50% crossing, where the latch had already pulled the losing bitline, and reported 252 mV at tt and 259 mV at ss_cold. Read at the sense onset on the waveforms of the first circuit's CI run, it had 93 mV at tt and 58 mV at ss_cold.
 
-The bitline is lighter than the plan assumed (11 fF of cells and wire against 30 fF) and the cell's read current larger (79 uA at ss_cold against 30 uA), so the differential grows about three times faster and SAE comes early. The read energy is dominated by the sense amplifiers: 0.35 pJ a column at tt (benches/slice_energy.sp), of which the precharge of the losing node and the bitline takes 0.22 pJ. An idle cycle costs 0.7 to 0.8 pJ, a calibration cycle about 7 pJ and a write about 7.5 pJ.
+The bitline is lighter than the plan assumed (11 fF of cells and wire against 30 fF) and the cell's read current larger (79 uA at ss_cold against 30 uA), so the differential grows about three times faster than planned. The wordline time was set with the second stage of ``timing_sae_chain`` (``control_notes.rst``): two long stages gave 293 mV at ss_cold and 8.2 pJ at tt, a short stage at L = 0.15 um gave 81 mV at ss_cold, and 0.2 um gives the figures above. The read energy is dominated by the sense amplifiers. An idle cycle costs 0.7 to 0.8 pJ, a calibration cycle about 7 pJ and a write about 7.5 pJ (first-circuit runs, not repeated).
 
 .. list-table:: wake and standby benches, schematic
    :header-rows: 1
@@ -61,10 +75,10 @@ The bitline is lighter than the plan assumed (11 fF of cells and wire against 30
      - Measured
    * - power-down release to first correct read (cycles)
      - 12
-     - 9.7 at tt (wake)
+     - 9.67 (ff_hot) to 9.83 (ss_cold), wake
    * - VDDP at release (V)
      - below 0.1
-     - 0.0001 at tt (wake)
+     - below 0.0001 at every corner, wake
    * - power-down current (uA)
      - 1.6 at ff_hot
      - 0.033 at ff_hot (standby)
@@ -83,44 +97,6 @@ The host logs every access with its clock edge and the READY that it saw (``sche
 - march: power-up, calibration, the identity pattern written in a stride of 7 over inverse initial data, all 16 words read, two idle cycles whose Q is checked, a write of word 3 followed by an idle cycle presenting address 9 and reads of words 9 and 3, and a write of word 15 followed at once by reads of words 0 and 15.
 - wake: the cells start holding the pattern. The macro powers up, calibrates, runs three cycles and goes down with the clock stopped for 300 ns. From the release the host holds writes of inverse data until it sees READY, and then reads all 16 words.
 - standby: the cells hold the pattern, PD is high and VDDP starts at 0 V. The current is the mean from 2.5 to 3 us.
-
-Memory corners of the present limits
-------------------------------------
-
-The limits now name fs_cold (fs, 1.62 V, -40 C), the hard write and the weakest cell against the sense timing, and sf_hot (sf, 1.98 V, 85 C), the hard read disturb. One ``signoff sim`` run of each macro bench and of the offset bench (30 samples) at each, on commit a84af00, 2026-12-24, schematic:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - fs_cold
-     - sf_hot
-   * - wrong bits, march and wake
-     - 0, 0
-     - 0, 0
-   * - read access (ns)
-     - 2.00
-     - 1.46
-   * - bitline differential at SAE's 50% crossing (mV)
-     - 219
-     - 278
-   * - read energy (pJ)
-     - 6.21
-     - 9.62
-   * - power-down release to first correct read (cycles)
-     - 9.7
-     - 9.7
-   * - trim codes after wake-up, march and wake
-     - all 8
-     - all 8
-   * - worst \|offset\| after trim, 30 samples (mV)
-     - 1.50
-     - 2.25
-   * - trim step at code 8 (mV)
-     - 2.06 to 2.56
-     - 4.19 to 4.69
-
-At sf_hot half a trim step is above 2 mV, so 5 of the 30 samples miss the 2 mV stretch goal while all stay inside the 4 mV limit. The row stands in ``signoff/pending``. The bitline differential above is still taken at SAE's 50% crossing, which counts the sense amplifier's own pull-down of the losing bitline; it is to be taken where the sense amplifier starts to act on the bitlines.
 
 Run times
 ---------

@@ -105,8 +105,8 @@ The plan was reviewed before any circuit existed, against the specification alon
    * - 14
      - In power-down at tt SAE sits at -0.3 V, pulled below ground through the isolation gates by the falling bitlines while its driver is unpowered.
      - minor
-     - To be clamped or explained in the notes.
-     - Not built yet: ``sae_power_down`` in ``signoff/pending``.
+     - Explained, not clamped: the junction that it forward-biases carries far less than a picoampere, every gate on SAE stays off or sits between discharged nodes, and SAE is back at ground before the clamps open (``control_notes.rst``, -0.26 to -0.36 V over the five corners).
+     - wake (``retention`` at five corners), standby (``power_down_current``).
    * - 15
      - The limits named sf at 1.62 V, -40 C and fs at 1.98 V, 85 C. In this kit sf has the faster NMOS, so those were the easy corners for a write and for a read disturb.
      - moderate

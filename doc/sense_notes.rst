@@ -51,7 +51,7 @@ The PMOS isolation devices let SN and SNB follow the bitlines while SAE is low. 
      - A weak tail keeps the smaller pair at a low I/gm, which holds the step at code 8 near 3.2 mV on a node without fixed MIM.
    * - tail delay ``xtd1``, ``xtd2``
      - 0.42 N, 0.84 P at L = 0.35
-     - About 0.1 ns a stage at tt. The tail reaches 10% of VDDP 0.13 ns (ff_hot) to 0.29 ns (ss_cold) after SAE reaches 65%, where the isolation is off.
+     - About 0.1 ns a stage at tt. In the march runs of commit 6696042 the tail reaches 10% of VDDP 0.13 ns (ff_hot) to 0.28 ns (ss_cold) after SAE reaches 65%, where the isolation is off.
    * - tail gate ``xtg_*``
      - minimum NAND2 and inverter
      - Its load is the 0.5 um tail gate.
@@ -136,53 +136,66 @@ The cuts, each measured in this bench at tt with the nominal offset bench beside
 Offset bench
 ------------
 
-``benches/offset.py`` is a command bench. It drives the slice's bitlines from sources through 1 kOhm and 24 fF, which stand for the column, loads ``q`` with 6 fF and ``dec`` with 10 fF, and brings every control through 500 Ohm with 100 to 150 ps edges. SAE fires 1.3 ns after the rising edge. Each run has two processes that include the same header and netlist in the same order, so they draw the same mismatch.
+``benches/offset.py`` is a command bench. The slice sits on its column of 16 cells, every cell storing 0 and every wordline held low through 1 kOhm as its driver holds it. ``q`` carries 6 fF and ``dec`` 10 fF, and every control comes through 500 Ohm with 100 to 150 ps edges. SAE fires 1.06 ns after the rising edge, the timing bench's ``sae_cal_ns`` at tt. In calibration the precharge is off while CLK is high and the equalizer stays on, as the timing block drives them, and no source touches a bitline. Each run has two processes that include the same header and netlist in the same order, so they draw the same mismatch.
 
 - The calibration process co-simulates the controller RTL (``benches/offset_cosim.sv`` around ``kimtrimsram_ctrl`` with one column) through ``d_cosim`` and Icarus in one transient of 14 cycles, with 2 ns of clock-to-output delay in the wrapper. The bench gates PCB, EQB and SAE with the controller's CAL, as the timing block does, and records CAL, CALH, the code and ``dec`` in every cycle.
-- The search process keeps ngspice open in pipe mode and alters PWL sources between short transients. It first replays the calibration from PWL sources, then compares eight instance parameters that carry the mismatch draw with those of the calibration process, and stops with an error if any differs. It prints how many of the four decisions came out the same (``decisions_agree``). A decision within numerical noise of its threshold can differ between the processes, which happened in one of 50 samples (ss_cold) with the previous sizes.
+- The search process keeps ngspice open in pipe mode and alters PWL sources between short transients. It first replays the calibration from PWL sources with its bitline sources cut off, then compares eleven instance parameters that carry the mismatch draw (among them the first and last device of the deck) with those of the calibration process, and stops with an error if any differs. In the search the bitline sources set the differential through 1 kOhm and let go of the bitlines 0.2 ns before SAE, so the isolation devices close on a floating pair as in a read. It prints how many of the four decisions came out the same (``decisions_agree``). A decision within numerical noise of its threshold can differ between the processes, which happened in one of 50 samples (ss_cold) with the previous sizes.
 - Every threshold is bisected to 0.25 mV, with a decision on 100 mV of the opposite sign before each test, as in the hysteresis method of Patel, Wright and Sachdev (Sense Amplifier Offset Characterisation and Test Implications for Low-Voltage SRAMs in 65 nm, section IV.B). The offset is the mean of the rising and falling thresholds and the hysteresis their difference. ``dec`` is read 0.2 ns before CLK falls at the controller's threshold of VDD/2.
 - Offsets are measured at codes 0, 1, 7, 8, 9, 14, 15 and the code the controller found. The range margin is the smaller of offset(0) plus half the step from code 0 and half the step into code 15 less offset(15).
 
-A sample takes about 40 s of one core: 4 s for the calibration and 36 s for 77 to 88 short transients.
+A search window that misses moves outward and doubles, and the windows are centred from the steps already measured, so a sample now takes 50 to 57 short transients instead of 77 to 88, about 0.7 minutes of one core.
+
+Calibration on the column changed the codes found. With the bitlines held by the sources in the search, the controller often ended one code off the best read-mode code (3.54 mV worst after trim at tt), because the isolation devices kick a floating pair and a held pair differently and the kick depends on the code. With the search releasing the bitlines before SAE the worst after trim at tt is 1.81 mV.
+
 
 Results
 -------
 
-Offset bench, schematic, fixed seeds (worst sample, or the range over the samples). The corners other than tt were run with the first six seeds only, and a 30-sample run there is still to come.
+Offset bench, schematic, 30 fixed-seed samples at each corner (worst sample, or the range over the samples), one ``signoff sim`` run a corner on commit 6696042 with the search that releases the bitlines before SAE.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner, samples
+   * - Corner
      - untrimmed offset, largest magnitude (mV)
      - trimmed offset, largest magnitude (mV)
      - range margin (mV)
      - step at code 0 / 7 / 8 / 15 (mV)
-   * - tt, 30
-     - 11.44 (sigma 4.93)
-     - 1.88
+     - codes found
+   * - tt
+     - 10.94 (sigma 4.10)
+     - 1.81
+     - 13.5
+     - 3.4-4.1 / 2.6-3.4 / 2.7-3.2 / 2.3-2.7
+     - 4 to 10
+   * - ss_cold
+     - 11.06 (sigma 4.12)
+     - 2.04
+     - 13.4
+     - 3.5-4.5 / 2.8-3.5 / 2.7-3.2 / 2.2-2.7
+     - 4 to 11
+   * - ff_hot
+     - 10.94 (sigma 4.11)
+     - 1.50
      - 12.5
-     - 4.3-5.2 / 3.0-4.0 / 2.9-3.6 / 2.5-3.0
-   * - ss_cold, 6
-     - 7.19
-     - 1.13
-     - 15.8
-     - 4.1-4.9 / 2.9-3.8 / 2.8-3.3 / 2.4-3.0
-   * - ff_hot, 6
-     - 7.31
-     - 1.25
-     - 16.5
-     - 4.1-4.7 / 3.1-3.8 / 3.2-3.4 / 2.6-2.9
-   * - sf_cold, 6
-     - 7.19
-     - 1.38
-     - 17.3
-     - 4.5-5.4 / 3.1-3.9 / 3.1-3.6 / 2.6-3.0
-   * - fs_hot, 6
-     - 7.44
-     - 1.25
-     - 17.0
-     - 4.2-4.8 / 3.1-3.8 / 3.1-3.6 / 2.6-3.1
+     - 3.1-3.8 / 2.5-3.1 / 2.6-3.1 / 2.2-2.6
+     - 4 to 10
+   * - fs_cold
+     - 10.81 (sigma 4.07)
+     - 1.12
+     - 7.5
+     - 2.1-2.8 / 1.9-2.5 / 1.8-2.2 / 1.6-2.0
+     - 3 to 11
+   * - sf_hot
+     - 10.94 (sigma 4.09)
+     - 2.19
+     - 19.8
+     - 4.8-5.6 / 3.5-4.1 / 3.7-4.2 / 3.1-3.9
+     - 5 to 10
+
+Every sample is inside the 4 mV limit at every corner. The 2 mV stretch goal is missed by one sample at ss_cold (2.04 mV) and one at sf_hot (2.19 mV), where the step at code 8 reaches 3.2 and 4.2 mV. The step spans 1.8 mV (fs_cold) to 4.2 mV (sf_hot) at code 8, outside the plan's 3 to 4 mV at both ends. The hysteresis was at most 0.625 mV in magnitude (tt and sf_hot).
+
+The first-circuit runs below were made with the bitlines held by the sources and SAE at 1.3 ns, before the tail delay.
 
 The hysteresis was at most 0.625 mV in magnitude at tt (sample 13) and 0.375 mV at the other corners. At 0.0625 mV resolution the 0.625 mV of sample 13 is 0.41 mV at code 1, while its other codes show at most 0.03 mV.
 
@@ -300,9 +313,8 @@ Open points
 -----------
 
 - The step should be 3 to 4 mV at every code and corner. It is 2.8 to 3.6 mV at code 8 over the mismatch samples, but 4.1 to 5.4 mV at code 0 and 2.4 to 3.1 mV into code 15. Without fixed MIM the bank is a larger part of SN, so the spread over the code is a little wider than before. The samples land on codes 5 to 11, where the step is 2.9 to 4.0 mV.
-- The other corners were run with six samples each. They need the 30-sample runs of the offset rows.
 - One tt sample shows 0.41 mV of hysteresis at code 1. Every code that the trim uses showed 0.2 mV or less, but the cause is not known.
-- The bench holds SAE 1.3 ns after the edge at every corner, while the timing block now fires it about 0.8 ns after the edge at tt. The offset depends on the SAE edge through the isolation kick, so it should be checked again with the timing block's SAE.
+- The bench holds SAE 1.06 ns after the edge at every corner, the timing block's delay at tt. At ss_cold the timing block fires it at 1.52 ns and at ff_hot at 0.85 ns. The bench also ends SAE and the precharge together with CLK, where the macro ends the precharge about 0.3 ns and SAE about 0.8 ns after CLK falls. Both happen after the decision is read.
 - The slice now loads SAE with about 11.5 fF a column instead of 17.5 fF, and QEN with less as well. The SAE driver in the timing block (6 / 12 um for about 400 fF) can shrink, which would save a little more.
 - WLEN charges 4 um of write driver gate in every read (0.016 pJ a column). A shared WLEN device at the bottom of both stacks would halve that. It was not done.
 - In the slice read bench WEN falls 0.4 ns after the edge and WLEN rises at 0.5 ns, with 150 ps edges, so the two overlap for 50 ps after a write. No bitline disturbance was seen, but the timing block should keep WEN low before WLEN rises.

@@ -40,6 +40,8 @@ Run the main job, the march bench of the whole macro at the typical corner:
 
     make march
 
+It takes about 15 minutes on one core and holds about 3.8 GB, and ngspice prints nothing until the run ends.
+
 Pass the tests:
 
     make test
