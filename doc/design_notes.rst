@@ -101,7 +101,7 @@ The host logs every access with its clock edge and the READY that it saw (``sche
 Run times
 ---------
 
-One ngspice run uses one core. The plan budgeted 6 CPU minutes for a march run, 11 for wake, 2 for standby and 0.5 for an offset sample. Measured on this machine: march about 15 minutes at tt, wake about 15 minutes at tt, standby 3 minutes at ff_hot and an offset sample 0.5 to 0.8 minutes. Every macro bench is over its budget. About 35 s of each run is ngspice reading the 3,200 transistors, and each iteration of the transient costs about 15 ms of device evaluation.
+One ngspice run uses one core. The plan budgeted 6 CPU minutes for a march run, 11 for wake, 2 for standby and 0.5 for an offset sample. In the ``.ci/run`` of commit 163e211 on a clean clone (62.5 minutes in all, at most five runs at once) march took 17 minutes at five corners at once, wake 17, the offset bench 24 for 150 samples (about 0.8 minutes a sample, now on its column of cells with 50 to 57 search runs), standby 3 and the planted fault 3.3. A macro run holds about 3.8 GB. Every macro bench is over its budget. About 35 s of each run is ngspice reading the 3,200 transistors, and each iteration of the transient costs about 15 ms of device evaluation.
 
 Kit corner names
 ----------------

@@ -26,7 +26,39 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices (nfet
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematics (junction areas and estimated wire loads), simulated by `signoff run` in one `.ci/run` on a clean clone of commit 163e211 on 2026-12-24. No figure is from an extracted layout or from the yield model yet, and the model rows are not measured. The table is the run's own `build/signoff/kimtrimsram/spec/table.md`, copied unchanged. The bitline differential is taken where SAE leaves 10% of VDDP, before the sense amplifier acts on the bitlines. That run took 62.5 minutes on 8 cores, over the 40 minutes asked of CI, and the cut is still open (`ci_time` in `signoff/pending`).
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| bits of the written pattern not read back (a bit never read counts as wrong), typical corner | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| bits of the written pattern not read back (a bit never read counts as wrong) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| bits of the pattern written before power-down not read back after wake-up | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| read access, clock edge to valid data | at most 4 | 3.1821 | ns | ss_cold | 1.589 | 3.1821 | met on the schematic |
+| bitline differential at SAE, smallest over the reads | at least 60 | 140.96 | mV | ss_cold | 140.96 | 227.13 | met on the schematic |
+| energy per 16-bit read | at most 10 | 8.0478 | pJ | tt | 8.0478 | 8.0478 | met on the schematic |
+| \|offset\| after trim, 30 fixed-seed mismatch samples | at most 4 | 2.188 | mV | sf_hot sample 9 | 0 | 2.188 | met on the schematic |
+| \|offset\| after trim, stretch goal | at most 2 | 2.188 | mV | sf_hot sample 9 | 0 | 2.188 | missed on the schematic (stretch) |
+| \|offset\| before trim, reported | no limit | 6.312 | mV | tt sample 1 | 0.312 | 11.062 | measured on the schematic (stretch) |
+| trim range left beyond each sample's untrimmed offset | at least 0 | 7.517 | mV | fs_cold sample 1 | 7.517 | 32.47 | met on the schematic |
+| power-down release to first correct read, calibration included | at most 20 | 9.8285 | cycles | ss_cold | 9.6684 | 9.8285 | met on the schematic |
+| supply current in power-down, array included | at most 2 | 0.033156 | uA | ff_hot | 0.033156 | 0.033156 | met on the schematic |
+| failure probability per word read, SAE timed for a 4 ns read (model) | at most 1e-06 |  |  |  |  |  | not measured |
+| failure probability per word read with 64 cells per bitline (model) | at most 1e-06 |  |  |  |  |  | not measured (stretch) |
+| model differential at SAE against the transistors | at most 10 |  | % |  |  |  | not measured |
+| sense amplifier input noise, an estimate from .noise | no limit |  | uV |  |  |  | not measured (stretch) |
+| failed or unrun tests of the self-checking controller bench | at most 0 |  |  |  |  |  | not measured |
+| controller outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| violations left after detailed routing of the controller | at most 0 |  |  |  |  |  | not measured |
+| worst setup or hold slack at the slow Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst setup or hold slack at the fast Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| largest difference between the columns' trim codes after wake-up, march | at most 1 | 0 | codes | tt | 0 | 0 | met on the schematic |
+| lowest trim code after wake-up, march | at least 1 | 8 | codes | tt | 8 | 8 | met on the schematic |
+| highest trim code after wake-up, march | at most 14 | 8 | codes | tt | 8 | 8 | met on the schematic |
+| largest difference between the columns' trim codes after a cold wake-up | at most 1 | 0 | codes | tt | 0 | 0 | met on the schematic |
+| lowest trim code after a cold wake-up | at least 1 | 8 | codes | tt | 8 | 8 | met on the schematic |
+| highest trim code after a cold wake-up | at most 14 | 8 | codes | tt | 8 | 8 | met on the schematic |
+| largest loss of BL - BLB against the data from the wordline's fall below 0.45 V until SAE falls or the precharge starts | at most 20 | 8.4716 | mV | sf_hot | 4.1677 | 8.4716 | met on the schematic |
+| VDDP when PD is released after the power-down | at most 0.1 | 9.47e-05 | V | tt | 1.44e-05 | 9.47e-05 | met on the schematic |
 
 ## Sign-off
 
