@@ -3,9 +3,9 @@ CONFIG := signoff/kimtrimsram.toml
 COSIM := build/cosim
 BENCH_SOURCES := rtl/controller.sv benches/controller_cosim.sv benches/host.sv benches/bench_top.sv
 
-.PHONY: all cosim decks march test signoff clean
+.PHONY: all cosim layout decks march test signoff clean
 
-all: cosim
+all: cosim layout
 
 # CO-SIMULATION
 cosim: $(COSIM)/march.vvp $(COSIM)/wake.vvp $(COSIM)/standby.vvp
@@ -22,6 +22,13 @@ $(COSIM)/standby.vvp: $(BENCH_SOURCES)
 	mkdir -p $(COSIM)
 	iverilog -g2012 -DSTANDBY -o $@ $(BENCH_SOURCES)
 
+# LAYOUT
+# The drawn column slice; signoff extracts it for every configuration that lists its layout.
+layout: build/layout/column_slice.gds
+
+build/layout/column_slice.gds: layout/column_slice.py build/requirements.done
+	$(PYTHON) layout/column_slice.py
+
 # GENERATED NETLISTS
 decks:
 	$(PYTHON) benches/make_decks.py
@@ -33,13 +40,13 @@ build/requirements.done: requirements.txt
 	touch $@
 
 # MAIN JOB AND TESTS
-march: cosim build/requirements.done
+march: cosim layout build/requirements.done
 	signoff sim $(CONFIG) march --corner tt
 
-test: cosim build/requirements.done
+test: cosim layout build/requirements.done
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim build/requirements.done
+signoff: cosim layout build/requirements.done
 	signoff run $(CONFIG)
 
 clean:

@@ -3,7 +3,7 @@
 module host #(
   parameter real PERIOD = 10.0,           // ns
   parameter int  READY_TIMEOUT = 40,      // cycles to wait for READY before going on regardless
-  parameter real POWER_DOWN = 300.0       // ns with the clock stopped and PD high
+  parameter real POWER_DOWN = 100.0       // ns with the clock stopped and PD high
 ) (
   input  wire        ready,
   input  wire [15:0] q,

@@ -11,7 +11,7 @@ TITLES = {
     "wake": "kimtrimsram wake: pattern held, power-down with VDDP discharged and the clock stopped, writes held through wake-up, retention read",
     "standby": "kimtrimsram standby: supply current in power-down with the pattern held and VDDP discharged",
 }
-STOP_NS = {"march": 640, "wake": 820, "standby": 3000}
+STOP_NS = {"march": 540, "wake": 510, "standby": 3000}
 
 # Macro port order, as in spice/kimtrimsram.spice.
 PINS_IN = ["clk", "cs", "we", "a0", "a1", "a2", "a3", *(f"d{column}" for column in COLUMNS)]
@@ -86,8 +86,7 @@ def control(mode):
               *(f"v(q{column})" for column in COLUMNS),
               *(f"v(xdut.bl{column}) v(xdut.blb{column})" for column in COLUMNS),
               *(f"v(xdut.wl{row})" for row in ROWS),
-              *(f"v(xdut.xslice{column}.sn) v(xdut.xslice{column}.snb)" for column in COLUMNS),
-              "v(xdut.xslice0.xsa.tail_g)"]
+              *(f"v(xdut.xslice{column}.sn) v(xdut.xslice{column}.snb)" for column in COLUMNS)]
     trims = [f"v(t{column}_{bit})" for column in COLUMNS for bit in range(4)]
     lines = [
         ".control",
@@ -125,7 +124,9 @@ def deck(mode):
         "",
         "* KLU and device bypass make the run about three times faster. Every run starts from the .ic states (uic), because the",
         "* operating point of the whole macro costs minutes and settles nothing that power-up does not.",
-        ".option klu bypass=1",
+        "* ngspice sets the truncation tolerance to 1 once XSPICE devices are present. xtrtol=3 is 23% faster",
+        "* at tt and moves the access time by 2% and the bitline disturbance by 0.5 mV, both upwards.",
+        ".option klu bypass=1 xtrtol=3",
         "",
         "* SUPPLY",
         "* Under ngbehavior=hsa a bare word on an X line that names a parameter becomes that",

@@ -54,9 +54,11 @@ LAST_STEP_RATIO = 0.83      # step from 14 to 15, over the step from 8 to 9
 # MISMATCH PROBES
 # Instance parameters that carry the kit's mismatch draw. The first and the last device in netlist
 # order are among them, so a device missing or moved in one deck shifts at least one probe.
-DRAW_PROBES = [
+COLUMN_PROBES = [
     "@m.xcol.xcell0.xpg0.msky130_fd_pr__nfet_01v8[delvto]",
     "@m.xcol.xcell15.xpu1.msky130_fd_pr__pfet_01v8[delvto]",
+]
+SCHEMATIC_SLICE_PROBES = [
     "@m.xslice.xpre.xpre_bl.msky130_fd_pr__pfet_01v8[delvto]",
     "@m.xslice.xsa.xiso_sn.msky130_fd_pr__pfet_01v8[delvto]",
     "@m.xslice.xsa.xn_sn.msky130_fd_pr__nfet_01v8[delvto]",
@@ -67,6 +69,62 @@ DRAW_PROBES = [
     "@c.xslice.xtrim_snb.xc0_0.c1[capacitance]",
     "@m.xslice.xdb_p.msky130_fd_pr__pfet_01v8[delvto]",
 ]
+DRAW_PROBES = COLUMN_PROBES + SCHEMATIC_SLICE_PROBES
+# Latch state set at the start, by the schematic's names; an extraction joins the levels with _.
+SCHEMATIC_LATCH_STATE = {"xsa.dq": "0", "xsa.dqb": "{vdd}", "xsa.qx": "0", "xsa.qy": "{vdd}"}
+LATCH_STATE = SCHEMATIC_LATCH_STATE
+
+
+def slice_lines(text):
+    """The device lines of the column_slice subcircuit in a netlist, in order."""
+    lines, inside = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == "column_slice":
+            inside = True
+        elif inside and words[0].lower() == ".ends":
+            return lines
+        elif inside and words[0][0] in "xX":
+            lines.append(words)
+    return lines
+
+
+def slice_is_extracted(text):
+    """True when the netlist holds the slice as a flat extraction rather than the schematic's blocks."""
+    devices = slice_lines(text)
+    if not devices:
+        return False
+    return not any(words[0].lower() == "xsa" for words in devices)
+
+
+def extracted_slice_probes(text):
+    """Probes of a flat extraction: its first, middle and last transistor and its first and last MIM."""
+    devices = slice_lines(text)
+    fets = [words for words in devices if any(word.startswith("sky130_fd_pr__") and "fet" in word for word in words[1:])]
+    mims = [words for words in devices if any(word == "sky130_fd_pr__cap_mim_m3_1" for word in words)]
+    if len(fets) < 3 or len(mims) < 2:
+        raise BenchError("the extracted column_slice holds too few transistors or MIM units to probe")
+
+    def model(words):
+        return next(word for word in words[1:] if word.startswith("sky130_fd_pr__"))
+
+    picks = [fets[0], fets[len(fets) // 2], fets[-1]]
+    return ([f"@m.xslice.{words[0].lower()}.m{model(words)}[delvto]" for words in picks]
+            + [f"@c.xslice.{words[0].lower()}.c1[capacitance]" for words in (mims[0], mims[-1])])
+
+
+def use_netlist(netlist):
+    """Set the probes and the latch state's node names for the slice that the netlist holds."""
+    global DRAW_PROBES, LATCH_STATE
+    text = Path(netlist).read_text()
+    if slice_is_extracted(text):
+        DRAW_PROBES = COLUMN_PROBES + extracted_slice_probes(text)
+        LATCH_STATE = {node.replace(".", "_"): value for node, value in SCHEMATIC_LATCH_STATE.items()}
+    else:
+        DRAW_PROBES = COLUMN_PROBES + SCHEMATIC_SLICE_PROBES
+        LATCH_STATE = SCHEMATIC_LATCH_STATE
 
 
 class BenchError(Exception):
@@ -141,6 +199,11 @@ def measure_offset(decide_after, center=0.0, span=SEARCH_MV, resolution=RESOLUTI
     decide_after(preset_mv, test_mv) returns the decision on test_mv after a decision on preset_mv.
     """
     rising = search(lambda test: decide_after(-preset, test), center, span, resolution)
+    return offset_from_rising(decide_after, rising, resolution, preset)
+
+
+def offset_from_rising(decide_after, rising, resolution=RESOLUTION_MV, preset=PRESET_MV):
+    """Offset and hysteresis from a rising threshold already found, with the falling one searched next to it."""
     falling = search(lambda test: decide_after(preset, test), rising, HYSTERESIS_MV, resolution)
     return (rising + falling) / 2, rising - falling
 
@@ -274,7 +337,6 @@ def slice_deck(header, netlist, calibration):
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT / 'spice' / 'column.spice'}",
-        f".include {ROOT / 'spice' / 'column_slice.spice'}",
         ".options reltol=1e-4",
         "",
         "* SUPPLY",
@@ -314,7 +376,7 @@ def slice_deck(header, netlist, calibration):
         "xslice bl blb pcb eqb sae qen qrst wen wlen d t0 t1 t2 t3 calh dec q vddp 0 column_slice",
         f"cdec dec 0 {DEC_LOAD_FF}f",
         f"cq q 0 {Q_LOAD_FF}f",
-        ".ic v(xslice.xsa.dq)=0 v(xslice.xsa.dqb)={vdd} v(xslice.xsa.qx)=0 v(xslice.xsa.qy)={vdd}",
+        ".ic " + " ".join(f"v(xslice.{node})={value}" for node, value in LATCH_STATE.items()),
         "",
     ]
     return lines + (cosim_part() if calibration else static_part())
@@ -481,10 +543,6 @@ class StaticSlice:
         check_preset(preset_mv, preset)
         return test
 
-    def offset(self, code, center=0.0, span=SEARCH_MV):
-        self.code = code
-        return measure_offset(self.decide_after, center, span)
-
     def replay(self, record):
         """Run the co-simulated calibration again from PWL sources, bitlines floating, and return the decisions."""
         cycles = len(record)
@@ -537,6 +595,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
+    use_netlist(netlist)
 
     record, draws = run_calibration(folder, header, netlist, vdd)
     cycles, code = search_cycles(record)
@@ -551,33 +610,45 @@ def main():
             raise BenchError("the calibration and search processes drew different mismatch, "
                              "so the code found does not belong to this sample")
         agree = sum(replayed[cycle] == record[cycle]["dec"] for cycle in cycles)
-        offsets, hysteresis = {}, {}
+        rising, offsets, hysteresis = {}, {}, {}
+
+        def threshold(trial, center, span):
+            if trial not in rising:
+                bench.code = trial
+                rising[trial] = search(lambda test: bench.decide_after(-PRESET_MV, test), center, span)
+            return rising[trial]
 
         def measure(trial, center, span):
             if trial not in offsets:
-                offsets[trial], hysteresis[trial] = bench.offset(trial, center, span)
+                bench.code = trial
+                threshold(trial, center, span)
+                offsets[trial], hysteresis[trial] = offset_from_rising(bench.decide_after, rising[trial])
             return offsets[trial]
 
         # MID-CODE AND ITS STEPS
         # The controller left the trimmed offset near zero, so the code found predicts the untrimmed one.
-        middle = measure(MID_CODE, (code - MID_CODE) * NOMINAL_STEP_MV, FAR_MV)
-        upper = middle - measure(MID_CODE + 1, middle - NOMINAL_STEP_MV, CLOSE_MV)
-        lower = measure(MID_CODE - 1, middle + upper, TIGHT_MV) - middle
+        # Offset is bisected from both sides at mid-code and at the trimmed code. The steps and ends
+        # are differences of rising thresholds, which need one side only.
+        measure(MID_CODE, (code - MID_CODE) * NOMINAL_STEP_MV, FAR_MV)
+        middle = rising[MID_CODE]
+        upper = middle - threshold(MID_CODE + 1, middle - NOMINAL_STEP_MV, CLOSE_MV)
+        lower = threshold(MID_CODE - 1, middle + upper, TIGHT_MV) - middle
 
         # ENDS
-        measure(0, middle + MID_CODE * lower * LOW_END_RATIO, CLOSE_MV)
-        measure(1, offsets[0] - lower * FIRST_STEP_RATIO, FINE_MV)
-        measure(15, middle - (15 - MID_CODE) * upper * HIGH_END_RATIO, CLOSE_MV)
-        measure(14, offsets[15] + upper * LAST_STEP_RATIO, TIGHT_MV)
+        threshold(0, middle + MID_CODE * lower * LOW_END_RATIO, CLOSE_MV)
+        threshold(1, rising[0] - lower * FIRST_STEP_RATIO, FINE_MV)
+        threshold(15, middle - (15 - MID_CODE) * upper * HIGH_END_RATIO, CLOSE_MV)
+        threshold(14, rising[15] + upper * LAST_STEP_RATIO, TIGHT_MV)
 
         # TRIMMED CODE
-        measure(code, interpolate(offsets, code), CLOSE_MV)
+        measure(code, interpolate(rising, code), CLOSE_MV)
     finally:
         spice.close()
 
     # STEPS
     # step_code7 crosses the MSB and step_code15 is the last step, from 14 to 15
-    steps = {0: offsets[0] - offsets[1], 7: offsets[7] - offsets[8], 8: offsets[8] - offsets[9], 15: offsets[14] - offsets[15]}
+    steps = {0: rising[0] - rising[1], 7: rising[7] - rising[8], 8: rising[8] - rising[9], 15: rising[14] - rising[15]}
+    ends = {end: rising[end] - hysteresis[MID_CODE] / 2 for end in (0, 15)}
     print(f"draws_agree = {len(DRAW_PROBES)}")
     print(f"decisions_agree = {agree}")
     print(f"code = {code}")
@@ -586,13 +657,13 @@ def main():
     print(f"trimmed_mv = {offsets[code]:.3f}")
     print(f"trimmed_abs_mv = {abs(offsets[code]):.3f}")
     print(f"hysteresis_mv = {worst(hysteresis.values()):.3f}")
-    print(f"offset_code0_mv = {offsets[0]:.3f}")
-    print(f"offset_code15_mv = {offsets[15]:.3f}")
+    print(f"offset_code0_mv = {ends[0]:.3f}")
+    print(f"offset_code15_mv = {ends[15]:.3f}")
     print(f"step_code0_mv = {steps[0]:.3f}")
     print(f"step_code7_mv = {steps[7]:.3f}")
     print(f"step_code8_mv = {steps[8]:.3f}")
     print(f"step_code15_mv = {steps[15]:.3f}")
-    print(f"range_margin_mv = {range_margin(offsets[0], offsets[15], steps[0], steps[15]):.3f}")
+    print(f"range_margin_mv = {range_margin(ends[0], ends[15], steps[0], steps[15]):.3f}")
     print(f"search_runs = {bench.runs}")
 
 

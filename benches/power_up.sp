@@ -96,8 +96,16 @@ cpgood2 pgood2 0 40f
 rhalf_a vdd2 half2 1meg
 rhalf_b half2 0 1meg
 
-.ic v(vddp)=0 v(vddp2)=0 v(xdomain.columns)=0 v(xdomain2.columns)=0
-.save v(vdd) v(vddp) v(pd) v(pgood) v(clamp) v(settled) i(vsup) v(vdd2) v(vddp2) v(pgood2) v(half2) v(xdut.vddp_ok) v(xdut.main_on)
+* A third switch sees the same ramp with PD held high, as the port table asks.
+rpd3 vdd2 pd3 500
+rset3 settled3 0 500
+xdut3 pd3 settled3 vdd2 vddp3 pgood3 clamp3 0 power_switch
+xdomain3 vddp3 0 power_up_domain
+xclampload3 clamp3 vdd2 0 power_up_clamp_load
+cpgood3 pgood3 0 40f
+
+.ic v(vddp)=0 v(vddp2)=0 v(vddp3)=0 v(xdomain.columns)=0 v(xdomain2.columns)=0 v(xdomain3.columns)=0
+.save v(vdd) v(vddp) v(pd) v(pgood) v(clamp) v(settled) i(vsup) v(vdd2) v(vddp2) v(pgood2) v(half2) v(xdut.vddp_ok) v(xdut.main_on) v(pgood3) v(vddp3)
 
 .control
 tran 5p 10.5u 0 0.5n uic
@@ -152,6 +160,8 @@ meas tran t_pgood2 when v(pgood2)=v(half2) rise=last > /dev/null
 meas tran vdd_ramp_at_pgood_v find v(vdd2) at=$&t_pgood2 > /dev/null
 let t_early_end = t_pgood2 - 0.3u
 meas tran pgood_early_v max v(pgood2) from=$&t_vdd06 to=$&t_early_end > /dev/null
+meas tran pgood_pd_high_v max v(pgood3) from=$&t_vdd06 to=10.5u > /dev/null
+meas tran vddp_pd_high_v max v(vddp3) from=$&t_vdd06 to=10.5u > /dev/null
 
 echo inrush_peak_ma = $&inrush_peak_ma
 echo weak_stage_ma = $&weak_stage_ma
@@ -169,6 +179,8 @@ echo discharge_ns = $&discharge_ns
 echo pgood_off_ns = $&pgood_off_ns
 echo vdd_ramp_at_pgood_v = $&vdd_ramp_at_pgood_v
 echo pgood_early_v = $&pgood_early_v
+echo pgood_pd_high_v = $&pgood_pd_high_v
+echo vddp_pd_high_v = $&vddp_pd_high_v
 .endc
 
 .end

@@ -159,6 +159,35 @@ All figures are from the schematics with junction areas and the wire estimates a
 
 No cell flipped in a read and every write completed (``read_flipped`` and ``write_failed`` are 0 in every run). The cell leakage is the larger of two cases, bitlines at VDD and bitlines at VSS. At 0.146 nA a cell the 256 cells draw about 37 nA, far inside the 1 uA share of the power-down budget. The leakage of 15 unselected cells onto a bitline is about 0.05 nA at fs_hot, against a read current of 102 uA.
 
+Mismatch at the memory corners
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The rows ``bitcell_read_stability`` and ``bitcell_writability`` of ``signoff/kimtrimsram.toml`` run the same bench over 30 fixed-seed mismatch samples at fs_cold (slow NMOS, fast PMOS, 1.62 V, -40 C), where the write is hardest, and at sf_hot (fast NMOS, slow PMOS, 1.98 V, 85 C), where the read disturb is hardest. Every device of the cell is its own instance, so each draws its own mismatch. Runs bc_fs_cold and bc_sf_hot (``signoff sim signoff/kimtrimsram.toml bitcell --corner C --samples 30``, uncommitted tree after commit dc421e5):
+
+.. list-table:: benches/bitcell.sp, 30 samples
+   :header-rows: 1
+
+   * - Corner
+     - read_flipped
+     - write_failed
+     - read_bump_mv
+     - write_trip_mv
+     - i_read_ua
+   * - fs_cold
+     - 0 of 30
+     - 0 of 30
+     - 75 to 102
+     - 414 to 485
+     - 73 to 90
+   * - sf_hot
+     - 0 of 30
+     - 0 of 30
+     - 125 to 152
+     - 669 to 750
+     - 114 to 131
+
+The largest read bump, 152 mV at sf_hot, leaves the stored 0 far below the switching point of the other inverter, and the lowest write trip, 414 mV at fs_cold, still lies well above ground, where the write driver takes the bitline. The write trip and the read bump are printed as reported figures beside the two rows.
+
 The column testbench reads row 5 of one column that stores a '1' among fifteen '0's and of one that stores the reverse. The bitlines are precharged by PMOS devices in the testbench, and a stand-in for the column slice loads each bitline (precharge, equalizer, write driver drains, 6 fF of wire and a 90 fF sense node behind a 3 um isolation PMOS). Times are taken from the wordline's 50% crossing, and each figure is the smaller of the two patterns. A third column with every wordline off is discharged by 10 uA to measure the capacitance of the cells and wire alone.
 
 .. list-table:: benches/column_read.sp

@@ -368,7 +368,7 @@ CLAMP is a NAND3 of ``pdb``, ``pgood`` and ``settled`` with two inverters after 
 Nets of the gated domain below ground
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-When VDDP and the bitlines collapse at power-down, the isolation gates couple SAE below ground while its driver is unpowered. In the wake runs of commit 6696042 SAE reaches -0.26 V (sf_hot, ss_cold) to -0.36 V (ff_hot) as the domain falls, and drifts back towards -0.13 to -0.25 V through the 300 ns power-down. We add no clamp, for three reasons:
+When VDDP and the bitlines collapse at power-down, the isolation gates couple SAE below ground while its driver is unpowered. In the wake runs of commit 6696042 SAE reaches -0.26 V (sf_hot, ss_cold) to -0.36 V (ff_hot) as the domain falls, and drifts back towards -0.13 to -0.25 V through the 300 ns power-down of those runs. We add no clamp, for three reasons:
 
 - The only junctions that this forward-biases are the small drains of the SAE driver's NMOS, at 0.36 V at most, where they pass a leakage-level current. The standby bench measures the power-down current in this state (0.033 uA at ff_hot for the whole macro).
 - Every gate on SAE is then either an NMOS that is held off harder or an isolation PMOS between two discharged nodes.
@@ -596,6 +596,34 @@ Power-down current
      - 0.082
 
 At ff_hot the switch and the output gates draw 7.6 nA, against the 0.6 uA that the budget gives the header, the always-on gates and the detector. Most of it is the main header's off current.
+
+Early PGOOD on a slow ramp
+--------------------------
+
+At ss with 1.98 V and 85 C, which the lock does not name, ``pgood`` rises early on the slow VDD ramp with PD low (``pgood_early_v`` 0.90 V, run ``build/runs/pg2_ss_hot``, working tree of 2026-12-24). Reading the detector's nodes around the event gives this sequence.
+
+.. list-table::
+   :header-rows: 1
+
+   * - time (us)
+     - VDD (V)
+     - what happens
+   * - up to 4.25
+     - 0.84
+     - ``vdd_low`` reaches only 0.25 to 0.43 V, because the skewed sense inverter barely conducts with its gate one diode drop below VDD. ``vdd_ok`` therefore reads high.
+   * - 4.33
+     - 0.86
+     - The main header stage turns on (``main_on``), so all three inputs of the PGOOD gate are high and ``pgood`` follows VDD.
+   * - 4.55
+     - 0.90
+     - ``vdd_low`` reaches 0.54 V, ``vdd_ok`` falls and ``pgood`` falls again.
+   * - 5.05
+     - 1.00
+     - The detector trips for good and ``pgood`` rises with VDD.
+
+The controller does leave reset in that 0.2 us window, because ``pgood`` is a full logic level there. With the clock running, its synchronizer releases the state machine after two falling edges, and a calibration can start at about 0.87 V. The fall at 4.55 us resets the controller asynchronously, so the final release at 5.05 us always starts from a cleared state, and the codes in use come from a calibration that began after the last rise of ``pgood``. A host that sees READY in the window and accesses the macro would be reading at 0.9 V, which the specification does not allow.
+
+The port table asks for PD high through every VDD ramp. A third switch in ``benches/power_up.sp`` sees the same ramp with PD held high, and there ``pgood`` stays below 0.1 mV and VDDP below 35 mV at ss, 1.98 V, 85 C (``pgood_pd_high_v``, ``vddp_pd_high_v``). We therefore explain the case rather than mend it. A mend would need a detector with hysteresis that resolves below 0.9 V at that corner and still trips below 1.62 V at ss_cold (1.36 V now), which was not attempted. The case is kept as the row ``pgood_early_ramp`` of ``signoff/crossings.toml``, which is missed and listed in ``signoff/pending``. The crossing run of that configuration gives the same 0.897 V, and ``doc/plots/ramp_waves.py`` redraws both ramps from its run folder (``python3 doc/plots/ramp_waves.py build/signoff/crossings/spec/power_up/ss_hot_high --start 3 --stop 6 --out ramp.png``). Between VDD = 0.6 V and the final rise only this pulse moves ``pgood``, and with PD high ``pgood`` stays at ground through the whole ramp.
 
 Design failures
 ---------------

@@ -99,13 +99,136 @@ The wrapper models the controller's supply. While VDDP is below half of VDD its 
 The host logs every access with its clock edge and the READY that it saw (``schedule.txt``), and ``benches/macro_post.py`` replays that log by the port rules to know what Q must show at the end of each cycle. It counts wrong bits, takes the access time from the clock pin to the last crossing of any Q bit, the bitline differential at the SAE crossing in the direction of the data, and the energy drawn from the VDD source over each read cycle.
 
 - march: power-up, calibration, the identity pattern written in a stride of 7 over inverse initial data, all 16 words read, two idle cycles whose Q is checked, a write of word 3 followed by an idle cycle presenting address 9 and reads of words 9 and 3, and a write of word 15 followed at once by reads of words 0 and 15.
-- wake: the cells start holding the pattern. The macro powers up, calibrates, runs three cycles and goes down with the clock stopped for 300 ns. From the release the host holds writes of inverse data until it sees READY, and then reads all 16 words.
+- wake: the cells start holding the pattern. The macro powers up, calibrates, runs three cycles and goes down with the clock stopped for 100 ns. The discharge device takes the domain below 0.1 V in under 10 ns on the stand-in load of ``benches/power_up.sp``, and the row ``vddp_at_release`` checks VDDP on the whole macro when PD falls. The runs before this change held PD high for 300 ns. From the release the host holds writes of inverse data until it sees READY, and then reads all 16 words.
 - standby: the cells hold the pattern, PD is high and VDDP starts at 0 V. The current is the mean from 2.5 to 3 us.
 
 Run times
 ---------
 
-One ngspice run uses one core. The plan budgeted 6 CPU minutes for a march run, 11 for wake, 2 for standby and 0.5 for an offset sample. In the ``.ci/run`` of commit 163e211 on a clean clone (62.5 minutes in all, at most five runs at once) march took 17 minutes at five corners at once, wake 17, the offset bench 24 for 150 samples (about 0.8 minutes a sample, now on its column of cells with 50 to 57 search runs), standby 3 and the planted fault 3.3. A macro run holds about 3.8 GB. Every macro bench is over its budget. About 35 s of each run is ngspice reading the 3,200 transistors, and each iteration of the transient costs about 15 ms of device evaluation.
+One ngspice run uses one core. The plan budgeted 6 CPU minutes for a march run, 11 for wake, 2 for standby and 0.5 for an offset sample. In the ``.ci/run`` of commit 163e211 on a clean clone (62.5 minutes in all, at most five runs at once) march took 17 minutes at five corners at once, wake 17, the offset bench 24 for 150 samples, standby 3 and the planted fault 3.3.
+
+A macro run holds 3.8 GB whatever its length. ngspice reads the 3,200 kit transistors in about 35 s, and each instance carries its own copy of the binned model cards (about 1 MB), so the memory is fixed when the netlist is read. Neither a shorter run nor returning freed memory to the system lowered the peak, and five runs at once is still the most that fits. The time was cut instead:
+
+- The simulated time. The wake bench holds PD high for 100 ns instead of 300 ns, and march and wake end 10 ns after their last check (540 and 510 ns, from 640 and 820 ns).
+- The truncation tolerance. ngspice drops ``trtol`` to 1 when XSPICE devices are present. The macro decks set ``xtrtol=3``, which is still tighter than ngspice's default of 7 for analog circuits.
+- The offset search. Both thresholds are bisected only at code 8 and at the trimmed code, the other six codes by their rising threshold (``sense_notes.rst``), which takes a sample from 50 to 57 short transients to 35 to 39.
+
+A step limit of 1 ns through the power-down stopped the co-simulation and was dropped (``failures.rst``).
+
+Single runs at tt with three macro runs and two block-bench jobs on the machine (runs named by their folder under ``build/runs``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Deck
+     - CPU (s)
+     - Wall (min)
+     - Peak memory (GB)
+     - access (ns)
+     - bl_diff (mV)
+     - disturbance (mV)
+     - energy (pJ)
+   * - ``base_march_tt``
+     - march to 540 ns, trtol 1
+     - 1083
+     - 18.6
+     - 3.84
+     - 2.081
+     - 193.4
+     - 6.10
+     - 8.048
+   * - ``xt3_march_tt``
+     - march to 540 ns, xtrtol 3
+     - 837
+     - 14.3
+     - 3.83
+     - 2.128
+     - 193.4
+     - 6.64
+     - 8.058
+   * - ``base_wake_tt``
+     - wake to 510 ns, trtol 1
+     - 915
+     - 15.6
+     - 3.83
+     -
+     -
+     -
+     -
+
+The figures of ``base_march_tt`` agree to four digits with those of the 640 ns run ``m4_tt`` made before the cut, so the cut tail held nothing that a row reads.
+
+Crossings
+---------
+
+``signoff/crossings.toml`` runs each block's shortest bench at the crossings that the specification's ranges allow but the named corners leave out: each process at the other end of supply and temperature from its named corner (ss_hot_high: ss, 1.98 V, 85 C; ff_cold_low: ff, 1.62 V, -40 C; fs_hot_high: fs, 1.98 V, 85 C; sf_cold_low: sf, 1.62 V, -40 C) and the passives against the transistors (ss_cold_rc_low: ss, 1.62 V, -40 C with low resistance and capacitance; ff_hot_rc_high: ff, 1.98 V, 85 C with high). The offset bench runs three fixed-seed samples at each crossing on the extracted slice. CI runs this configuration like every other. Figures of run ``dry_cross`` (``signoff run signoff/crossings.toml`` on the working tree after commit dc421e5), worst over the crossings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+   * - bitcell read_flipped / write_failed
+     - 0 / 0
+     - 0 / 0
+     - every crossing
+   * - cell read current
+     - at least 30 uA
+     - 79.1 uA
+     - ss_cold_rc_low
+   * - slice_read bits wrong
+     - 0
+     - 0
+     - every crossing
+   * - offset after trim (3 samples)
+     - at most 4 mV
+     - 3.06 mV
+     - ff_hot_rc_high
+   * - trim range margin (3 samples)
+     - at least 0 mV
+     - 1.83 mV
+     - ss_cold_rc_low
+   * - timing capture errors / glitch
+     - 0 / 0.2 V
+     - 0 / 0.034 V
+     - fs_hot_high
+   * - SAE after WLEN / data before WLEN
+     - at least 0 ns
+     - 0.38 / 4.94 ns
+     - ff_hot_rc_high / ss_cold_rc_low
+   * - PD fall to PGOOD
+     - at most 20 ns
+     - 12.8 ns
+     - ss_cold_rc_low
+   * - lowest PGOOD in a read
+     - at least 1.5 V
+     - 1.62 V
+     - ff_cold_low
+   * - VDD at the final PGOOD rise
+     - at most 1.62 V
+     - 1.36 V
+     - ss_cold_rc_low
+   * - PGOOD before its final rise, PD low
+     - at most 0.1 V
+     - 0.90 V
+     - ss_hot_high
+   * - PGOOD on the ramp, PD high
+     - at most 0.1 V
+     - 0.08 mV
+     - ss_hot_high
+   * - power-down current of switch and output gates
+     - at most 600 nA
+     - 7.6 nA
+     - ff_hot_rc_high
+   * - clamped output, input at half VDD
+     - at most 0.1 V
+     - 36 nV
+     - fs_hot_high
+
+Every block works at every crossing. The one miss is the early PGOOD on a slow ramp with PD low, which the port table excludes and ``control_notes.rst`` explains. It is kept as the row ``pgood_early_ramp`` and listed in ``signoff/pending``. The trim range is narrowest at ss_cold_rc_low (1.8 mV of margin in three samples), where the low codes of the bank give little step (``sense_notes.rst``).
 
 Kit corner names
 ----------------

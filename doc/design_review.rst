@@ -100,8 +100,8 @@ The plan was reviewed before any circuit existed, against the specification alon
    * - 13
      - PD low while VDD ramps over 10 us at ss, 1.98 V, 85 C. PGOOD reaches 0.90 V before its final rise, while it stays near 0 V at the five named corners.
      - moderate
-     - To be mended or explained, and kept as a row of the crossings configuration. The port table asks for PD high throughout the VDD ramp.
-     - Not built yet: ``crossings`` in ``signoff/pending``.
+     - Explained, not mended. Below 0.9 V at that corner the VDD detector reads high, so PGOOD follows VDD for 0.2 us once the main header turns on, and the controller leaves reset. PGOOD falls again at 0.90 V and rises for good at 1.00 V, so the final release always starts from a cleared controller. With PD high through the ramp, as the port table asks, PGOOD stays below 0.1 mV (``control_notes.rst``).
+     - power_up (``pgood_early_v``, ``pgood_pd_high_v``); the row ``pgood_early_ramp`` of ``signoff/crossings.toml``, missed and listed in ``signoff/pending``.
    * - 14
      - In power-down at tt SAE sits at -0.3 V, pulled below ground through the isolation gates by the falling bitlines while its driver is unpowered.
      - minor
@@ -125,8 +125,8 @@ The plan was reviewed before any circuit existed, against the specification alon
    * - 18
      - An extraction that lists every finger as its own device brings a macro run to about 5,200 instances and 4.2 GB, so CI could not close in 30 minutes.
      - serious
-     - Memory per run and simulated time are to be cut before the extraction goes in, and the device count and memory measured with it. ``m=`` stays off every device that mismatch should reach.
-     - Not built yet: ``column_slice_layout`` and ``ci_time`` in ``signoff/pending``.
+     - The simulated time, the truncation tolerance and the offset search were cut before the extraction went in (memory per run is fixed when ngspice reads the netlist, so it could not be cut). The drawn slice has one finger per weight in the banks, and its extraction holds 218 instances (70 of them MIM) against 166 in the schematic. A macro run with it holds 4.0 GB against 3.8 GB, so five still fit. ``m=`` is on no device.
+     - ``design_notes.rst`` (run times, runs ``t_march_*``); the CI time is still over its aim (``ci_time`` in ``signoff/pending``).
    * - 19
      - A flow that constrains the trim code, CAL and CALH against the next sense enable passes a weight-4 line that switches 0.3 ns after the rising edge, which leaves about 25 mV of false differential on a node that is restored only while CLK is low.
      - moderate

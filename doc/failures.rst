@@ -49,3 +49,17 @@ Sense amplifier decided with the bitlines attached
 SAE drove the isolation gates and the tail together. The tail conducted while the isolation devices were still on, so the latch decided with about 20 fF of bitline on each node and pulled the losing bitline from about 1.75 V to 0.82 V in every read at tt. ``bl_diff_mv`` was taken at SAE's 50% crossing and counted that pull-down as signal (259 mV at ss_cold, where the cells had developed 58 mV when SAE left 10%). The wordline also stayed on until SAE, so a cell kept discharging a bitline that had already lost its sense node. SAE now closes the isolation devices alone, and the tail follows inside each VLSA after two slow inverters and an AND with SAE. The wordline is ended two delay stages before SAE rises. The differential is taken where SAE leaves 10% of VDDP, and a project row (``bitline_disturbance``) holds the bitlines still from the wordline's fall until SAE falls or the precharge starts.
 
 A first version of that row ended its window at the precharge's 50% point and reported 40 mV at tt. The precharge PMOS already conducts well above 50% of PCB, and the loss was the precharge itself restoring the low bitline. The window now ends where PCB falls through 90% of VDD.
+
+A longer step limit through the power-down stopped the co-simulation
+--------------------------------------------------------------------
+
+To shorten the wake run we tried a 1 ns step limit (``tran 1n ... 0 1n``), since nothing but the discharge of the domain moves while the clock is stopped. The run ended at the first rejected step with ``time reversal in Icarus Shim VPI``, as in the note above: ngspice rejected a step of up to 1 ns after Icarus had advanced to its end, and the shim accepts a step back of less than one Verilog tick (100 ps). The step limit stays at 100 ps. The run was shortened instead by holding PD high for 100 ns rather than 300 ns and by ending each deck 10 ns after its last check.
+
+The drawn slice broke the trim banks
+------------------------------------
+
+The first drawing of the column slice passed DRC and LVS, but its extraction moved the offset the wrong way at the top of the code. Each trim unit was switched at its bottom plate, NMOS to VSS for a unit that is on and PMOS to the sense node for one that is off. The bottom-plate nets ran as metal 2 tracks under every row of the MIM array and up metal 3 lines beside it to the bank row, and they carried 7.5 fF (weight 1) to 32 fF (weight 8) of wiring against 2.4 fF for one unit. An off unit hangs that wiring on the sense node, so turning a bit on could remove more capacitance than it added. The sense nodes themselves carried 36 fF of wiring against the 8 fF estimate, because they ran over the whole array to the latch.
+
+The offset bench on the extracted slice at tt (run ``x_offset_tt``, two samples) gave a step of -0.6 and -0.8 mV into code 15 and a range margin of -1.1 mV. With the wiring on the bottom-plate and half-unit nets scaled to zero in a copy of the extracted netlist (sample 1, runs ``exp_b0`` and ``exp_b0.3``) the steps were 1.7 to 2.2 mV and the margin 14.4 mV, and with 0.3 of it the step into code 15 fell to 0.77 mV. The slice alone was also slower, 2.78 ns from SAE to Q at ss_cold against 1.51 ns on the schematic, because every small gate of the decision path and both sense nodes drive several femtofarads of wire.
+
+Each unit is now switched at its top plate. Its bottom plate is on VSS, a series PMOS joins the top plate to the sense node while the bit is 1, and a tie PMOS holds it at VDDP while the bit is 0. Wiring on a switched node then adds to its weight only while the weight is on, and the sense nodes no longer cross the array (``sense_notes.rst``, ``layout_notes.rst``). The sense nodes carry 15 fF of wiring and SAE to Q at ss_cold is 2.18 ns. The half unit first kept its two MIMs in series behind the new switch and moved the offset by 0.83 (schematic) to 0.92 (extracted) of a step, because a unit's step is about half switch charge. It is now the switch and tie alone.

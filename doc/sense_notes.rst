@@ -1,7 +1,7 @@
 Sense path and trim
 ===================
 
-Every column ends in a column slice: a PMOS precharge and equalizer, a voltage-latch sense amplifier (VLSA) with a decision latch and a Q latch, two 4-bit MIM trim banks on the sense nodes, a half unit for calibration, the write driver and the buffers for the trim code, CALH and D. All of it runs from VDDP. The bank on SN follows the controller's code, the bank on SNB is held at 1000, and a higher code puts more capacitance on SN, which moves the decision at zero input towards ``dec`` = 1. We checked the sense in the offset bench: the offset falls by 2.4 to 5.4 mV for every code step at every corner.
+Every column ends in a column slice: a PMOS precharge and equalizer, a voltage-latch sense amplifier (VLSA) with a decision latch and a Q latch, two 4-bit MIM trim banks on the sense nodes, a half unit for calibration, the write driver and the buffers for the trim code, CALH and D. All of it runs from VDDP. The bank on SN follows the controller's code, the bank on SNB is held at 1000, and a higher code puts more capacitance on SN, which moves the decision at zero input towards ``dec`` = 1. On the extracted slice the offset falls by 2.75 to 5.5 mV a code step at code 8 over the five corners, and by less at the lowest codes (below).
 
 The slice was sized a second time to cut the read energy. A read now draws 0.35 pJ a column at tt against 0.54 pJ before, and the march reads a word for 7.83 pJ.
 
@@ -18,7 +18,7 @@ Ports
    * - ``vlsa``
      - bl blb sn snb sae qen qrst dec q vddp vss
    * - ``trim_bank``
-     - n c0 c1 c2 c3 vss
+     - n s0 s1 s2 s3 h0 h1 h2 h3 vddp vss
    * - ``write_driver``
      - bl blb d db wen wlen vss
    * - ``column_slice``
@@ -68,13 +68,19 @@ The PMOS isolation devices let SN and SNB follow the bitlines while SAE is low. 
 Trim banks and half unit
 ------------------------
 
-A bank unit is a 1 um square ``cap_mim_m3_1`` (2.65 fF nominal, the kit's smallest) from the node to a bottom plate, with a minimum NMOS from the plate to VSS and a minimum PMOS from the plate back to the node, both gated by the code bit. A weight of 2, 4 or 8 is that many MIM units on one plate, with one NMOS and one PMOS of as many minimum fingers whose junction areas and perimeters are the sum of the units', so the off-state parasitics scale exactly with the weight. The banks were first drawn with a switch pair per unit. Merging them per weight is the same circuit with 704 fewer device instances in the macro, which the whole-macro benches need to fit in memory (``failures.rst``). An off unit has its plate held at the node by the PMOS, whose body is the node itself, so the plate neither floats nor clamps on a junction.
+A bank unit is a 1 um square ``cap_mim_m3_1`` (2.65 fF nominal, the kit's smallest) from a switched node to VSS, so its bottom plate is on VSS and its top plate is the switched node. A series PMOS joins the switched node to the sense node while the bit is 1, and a minimum tie PMOS holds it at VDDP while the bit is 0. A weight of 2, 4 or 8 is that many units on one switched node with one series PMOS of as many minimum fingers. The series gate is driven by the first, minimum inverter of the bit's buffer, which gives the inverted bit, and the tie by the second. With the switch at the top plate, all wiring on a switched node adds to its weight only while the weight is on, and an off weight leaves only the junction of its series device on the sense node.
 
-The half unit is two 1.03 um MIMs in series on SNB, with the same unit cell at the bottom, switched on by CALH. A keeper PMOS, off, gives the middle node a DC path referred to SNB. An identical half unit on SN stays off, so the nodes balance in reads. The off-state parasitics of a unit make its step smaller than its MIM, so the pair is a little larger than half a unit. With 1 um units a 1.03 um pair moves the offset by 0.46 to 0.52 of the step at code 8 (table in the results).
+The first drawing switched each unit at its bottom plate (NMOS to VSS for on, PMOS back to the node for off). Its extraction hung the bottom-plate wiring on the sense node whenever a weight was off, and the top of the code turned the wrong way (``failures.rst``). Top-plate switching also let the sense nodes stay off the array, which cut their extracted wiring from 36 fF to 15 fF.
 
-The nodes carry no fixed MIM. The four fixed units that each node held before were a third of the node's MIM and made the step follow the MIM corner less. Without them the step at code 8 still spans only 3.1 to 3.3 mV over the five corners without mismatch, because the MIM is high at ss_cold and low at ff_hot, which partly cancels the latch's I/gm. The price is a stronger dependence on the code, since the bank is now a larger part of SN.
+The half unit is the series PMOS and the tie of a unit without its MIM, on SNB, switched on by CALH. A weight-1 step is about half MIM and half the switch's own gate, junction and channel charge, so the switch alone moves the offset by about half a step. Two 1.03 um MIMs in series behind the switch moved it by 0.83 to 0.92 of the step at code 8. An identical half unit on SN stays off, so the nodes balance in reads. On the extracted slice the switch alone moves the offset by 0.67 (tt), 0.45 (ss_cold) and 0.73 (sf_hot) of the step at code 8, measured at 0.25 mV resolution without mismatch.
 
-The bank buffers in the slice grow with the weight (0.42 um of NMOS per unit of weight), and the SNB bank is held at 1000 through the same buffers, so every gate line moves alike while the node falls. Note that the restore PMOS of an on unit couples the node into its code line through gate and well, so the code buffers draw about 0.02 pJ a read at tt.
+The nodes carry no fixed MIM. The four fixed units that each node held before were a third of the node's MIM and made the step follow the MIM corner less.
+
+Codes 0 to 3 give little or reversed steps on the top-plate bank. Without mismatch at fs_cold the extracted slice's threshold is -18.6, -12.1, -10.1, -8.1 and -8.4 mV at codes 0 to 4 and then falls by about 1.3 mV a code to -23.6 mV at code 15. The schematic shows the same start in weaker form (0.7 mV from code 0 to 1 at tt, then 3.1 to 4.4 mV). The first units that join a light SN move the decision the wrong way, and with 8 fF fixed on each node the low codes still rise (-12.9 to -6.9 mV over codes 0 to 3), so the node's lightness is not the whole cause, which is not found yet. The positive end of the range therefore stops near code 1 to 3, and three of 150 samples at fs_cold fall outside it (``trim_range`` in ``signoff/pending``).
+
+The bank buffers in the slice keep their sizes from the bottom-plate banks, and the SNB bank is held at 1000 through the same buffers, so both banks see the same gate drive while the nodes fall.
+
+The tables below that give steps, offsets and energies were measured on the bottom-plate banks of commit 6696042 unless they name another run. The figures of the present slice are in ``design_notes.rst``.
 
 Write driver and precharge
 --------------------------
@@ -141,9 +147,9 @@ Offset bench
 - The calibration process co-simulates the controller RTL (``benches/offset_cosim.sv`` around ``kimtrimsram_ctrl`` with one column) through ``d_cosim`` and Icarus in one transient of 14 cycles, with 2 ns of clock-to-output delay in the wrapper. The bench gates PCB, EQB and SAE with the controller's CAL, as the timing block does, and records CAL, CALH, the code and ``dec`` in every cycle.
 - The search process keeps ngspice open in pipe mode and alters PWL sources between short transients. It first replays the calibration from PWL sources with its bitline sources cut off, then compares eleven instance parameters that carry the mismatch draw (among them the first and last device of the deck) with those of the calibration process, and stops with an error if any differs. In the search the bitline sources set the differential through 1 kOhm and let go of the bitlines 0.2 ns before SAE, so the isolation devices close on a floating pair as in a read. It prints how many of the four decisions came out the same (``decisions_agree``). A decision within numerical noise of its threshold can differ between the processes, which happened in one of 50 samples (ss_cold) with the previous sizes.
 - Every threshold is bisected to 0.25 mV, with a decision on 100 mV of the opposite sign before each test, as in the hysteresis method of Patel, Wright and Sachdev (Sense Amplifier Offset Characterisation and Test Implications for Low-Voltage SRAMs in 65 nm, section IV.B). The offset is the mean of the rising and falling thresholds and the hysteresis their difference. ``dec`` is read 0.2 ns before CLK falls at the controller's threshold of VDD/2.
-- Offsets are measured at codes 0, 1, 7, 8, 9, 14, 15 and the code the controller found. The range margin is the smaller of offset(0) plus half the step from code 0 and half the step into code 15 less offset(15).
+- Both thresholds, and so the offset and the hysteresis, are bisected at code 8 and at the code the controller found. At codes 0, 1, 7, 9, 14 and 15 only the rising threshold is bisected. The steps are differences of rising thresholds, which hold the same hysteresis on both sides. The offsets at codes 0 and 15 are their rising thresholds less half of the hysteresis at code 8. The range margin is the smaller of offset(0) plus half the step from code 0 and half the step into code 15 less offset(15).
 
-A search window that misses moves outward and doubles, and the windows are centred from the steps already measured, so a sample now takes 50 to 57 short transients instead of 77 to 88, about 0.7 minutes of one core.
+A search window that misses moves outward and doubles, and the windows are centred from the steps already measured. With one threshold at six codes a sample takes 35 to 39 short transients instead of 50 to 57 (77 to 88 before the windows were centred). In three tt samples (runs ``o4_tt`` with both thresholds everywhere and ``o5_tt`` with one, made on the working tree after commit dc421e5) the untrimmed and trimmed offsets and the codes agree except one trimmed offset (0.25 mV against 0.19 mV, within one bisection step), and the range margins agree within 0.3 mV. Hysteresis over 0.3 mV at a code other than 8 or the trimmed one would now go unseen (one tt sample showed 0.41 mV at code 1 before).
 
 Calibration on the column changed the codes found. With the bitlines held by the sources in the search, the controller often ended one code off the best read-mode code (3.54 mV worst after trim at tt), because the isolation devices kick a floating pair and a held pair differently and the kick depends on the code. With the search releasing the bitlines before SAE the worst after trim at tt is 1.81 mV.
 

@@ -323,3 +323,53 @@ def _interpolate(times, volts, at):
         if t0 <= at <= t1:
             return v0 + (v1 - v0) * (at - t0) / (t1 - t0) if t1 > t0 else v1
     return volts[-1]
+
+
+# SLICE NETLISTS
+
+SCHEMATIC_SLICE = """
+.subckt column_slice bl blb pcb eqb sae qen qrst wen wlen d t0 t1 t2 t3 calh dec q vddp vss
+xpre bl blb pcb eqb vddp precharge
+xsa bl blb sn snb sae qen qrst dec q vddp vss vlsa
+.ends column_slice
+"""
+
+EXTRACTED_SLICE = """
+* column_slice, extracted by Magic
+.subckt column_slice bl blb pcb eqb sae qen qrst wen wlen d t0 t1 t2 t3 calh dec q vddp vss
+X0 vss xsa_dqb xsa_dq_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X1 sn xtrim_sn_x0 sky130_fd_pr__cap_mim_m3_1 l=1 w=1
+X2 snb m1_buf xtrim_snb_x1 vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+X3 xtrim_sn_x0 vss sky130_fd_pr__cap_mim_m3_1 l=1 w=1
+X4 vddp xsa_q_setb xsa_qx vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+C0 sn vss 1e-15
+.ends column_slice
+"""
+
+
+def test_schematic_slice_keeps_its_probes(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(SCHEMATIC_SLICE)
+    offset.use_netlist(netlist)
+    assert offset.DRAW_PROBES == offset.COLUMN_PROBES + offset.SCHEMATIC_SLICE_PROBES
+    assert "xsa.dq" in offset.LATCH_STATE
+
+
+def test_extracted_slice_probes_its_own_devices(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(EXTRACTED_SLICE)
+    try:
+        offset.use_netlist(netlist)
+        assert offset.DRAW_PROBES[len(offset.COLUMN_PROBES):] == [
+            "@m.xslice.x0.msky130_fd_pr__nfet_01v8[delvto]",
+            "@m.xslice.x2.msky130_fd_pr__pfet_01v8[delvto]",
+            "@m.xslice.x4.msky130_fd_pr__pfet_01v8[delvto]",
+            "@c.xslice.x1.c1[capacitance]",
+            "@c.xslice.x3.c1[capacitance]",
+        ]
+        assert set(offset.LATCH_STATE) == {"xsa_dq", "xsa_dqb", "xsa_qx", "xsa_qy"}
+        assert ".ic v(xslice.xsa_dq)=0" in "\n".join(offset.slice_deck("header", "netlist", calibration=False))
+    finally:
+        schematic = tmp_path / "schematic.spice"
+        schematic.write_text(SCHEMATIC_SLICE)
+        offset.use_netlist(schematic)

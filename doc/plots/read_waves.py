@@ -53,7 +53,8 @@ def main():
 
     lower.plot(time, trace(f"v(xdut.wl{entry.address})"), label=f"WL{entry.address}")
     lower.plot(time, trace("v(xdut.sae)"), label="SAE (isolation gate)")
-    lower.plot(time, trace("v(xdut.xslice0.xsa.tail_g)"), label="tail gate, column 0")
+    if "v(xdut.xslice0.xsa.tail_g)" in waves.vectors:
+        lower.plot(time, trace("v(xdut.xslice0.xsa.tail_g)"), label="tail gate, column 0")
     lower.plot(time, trace("v(xdut.pcb)"), ":", label="PCB")
     lower.axvline((onset - edge) * 1e9, color="grey", linewidth=0.8)
     lower.set_xlabel("ns after the CLK edge")

@@ -2,7 +2,7 @@
 
 kimtrimsram is a 16-word by 16-bit single-port 6T SRAM hard macro on SKY130 for the lookup and flow-state tables of a network switch. Each of its 16 columns has its own voltage-latch sense amplifier (VLSA) whose offset is trimmed by a 4-bit binary-weighted MIM capacitor DAC. The macro keeps its data in a retention power-down. On every wake-up a small controller trims all 16 sense amplifiers in parallel by successive approximation, with a half-step offset that makes the search end on the nearest code, and then raises READY. Offset after trim is the main figure, because it sets the bitline swing that a read must wait for.
 
-Every analog block is a hand-written SPICE subcircuit on the kit's devices (nfet_01v8, pfet_01v8, their hvt forms and cap_mim_m3_1). The controller is synthesisable SystemVerilog and is co-simulated with the transistors in ngspice through d_cosim and Icarus Verilog.
+Every analog block is a hand-written SPICE subcircuit on the kit's devices (nfet_01v8, pfet_01v8, their hvt forms and cap_mim_m3_1). The controller is synthesisable SystemVerilog and is co-simulated with the transistors in ngspice through d_cosim and Icarus Verilog. The column slice is drawn by a gdstk script (`layout/column_slice.py`), and its extraction stands in every column of the whole-macro benches.
 
 ## Block diagram
 
@@ -64,7 +64,7 @@ Every figure below is from the schematics (junction areas and estimated wire loa
 
 The project is signed off by the `signoff` command installed on the build machine (read `signoff help`). The project needs it: CI runs `signoff run` on every configuration in `signoff/`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every unmet row with its best figure and every part of the specification that is not built yet.
 
-Also needed on the machine: ngspice 45 with the XSPICE code models and the Icarus shim (`ivlng`), Icarus Verilog 13, the sky130A PDK under `$PDK_ROOT`, GNU make and Python 3.11 with the packages in `requirements.txt`.
+Also needed on the machine: ngspice 45 with the XSPICE code models and the Icarus shim (`ivlng`), Icarus Verilog 13, the sky130A PDK under `$PDK_ROOT`, GNU make and Python 3.11 with the packages in `requirements.txt` (gdstk draws the layout). `signoff` runs Magic, netgen and KLayout for the drawn slice.
 
 ## Getting started
 
@@ -78,7 +78,7 @@ Pass the tests:
 
     make test
 
-Each command builds what it needs (the co-simulation images under `build/cosim` and the Python packages). `make signoff` runs the whole sign-off, which takes most of an hour on 8 cores.
+Each command builds what it needs (the co-simulation images under `build/cosim`, the slice's GDS under `build/layout` and the Python packages). `make signoff` runs the whole sign-off, which takes most of an hour on 8 cores.
 
 ## Ports
 
@@ -103,8 +103,9 @@ A, CS, WE and D must be valid from the falling edge of CLK until 0.2 ns after th
 | `spice/` | one subcircuit a file; `kimtrimsram.spice` is typed out by `make_kimtrimsram.py` |
 | `rtl/` | the controller |
 | `benches/` | ngspice decks, the co-simulation wrappers and host, the post-processing, the offset search |
-| `signoff/` | the configuration, the copied limits and the pending list |
+| `layout/` | the gdstk script of the column slice and its plot |
+| `signoff/` | the macro's configuration with the copied limits, the drawn slice's, the crossings' and the pending list |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | design notes, the design review table and the failure notes |
+| `doc/` | design notes, the layout notes, the design review table, the failure notes and plot scripts |
 
-Not built yet (see `signoff/pending`): the yield model, the cocotb bench and reset test of the controller, its OpenROAD flow, the drawn column slice and the datasheet.
+Not built yet (see `signoff/pending`): the yield model, the cocotb bench and reset test of the controller, its OpenROAD flow and the datasheet.
