@@ -11,7 +11,7 @@ TITLES = {
     "wake": "kimtrimsram wake: pattern held, power-down with VDDP discharged and the clock stopped, writes held through wake-up, retention read",
     "standby": "kimtrimsram standby: supply current in power-down with the pattern held and VDDP discharged",
 }
-STOP_NS = {"march": 540, "wake": 510, "standby": 3000}
+STOP_NS = {"march": 540, "wake": 530, "standby": 3000}
 
 # Macro port order, as in spice/kimtrimsram.spice.
 PINS_IN = ["clk", "cs", "we", "a0", "a1", "a2", "a3", *(f"d{column}" for column in COLUMNS)]

@@ -109,7 +109,7 @@ One ngspice run uses one core. The plan budgeted 6 CPU minutes for a march run, 
 
 A macro run holds 3.8 GB whatever its length. ngspice reads the 3,200 kit transistors in about 35 s, and each instance carries its own copy of the binned model cards (about 1 MB), so the memory is fixed when the netlist is read. Neither a shorter run nor returning freed memory to the system lowered the peak, and five runs at once is still the most that fits. The time was cut instead:
 
-- The simulated time. The wake bench holds PD high for 100 ns instead of 300 ns, and march and wake end 10 ns after their last check (540 and 510 ns, from 640 and 820 ns).
+- The simulated time. The wake bench holds PD high for 100 ns instead of 300 ns, and march and wake end at 540 and 530 ns (from 640 and 820 ns), 10 ns after the host's last entry in march and 10 to 30 ns after it in wake. READY comes one cycle later at ss_cold than at tt, and a first stop at 510 ns cut the last idle cycle of the wake host there (CI run of commit 8e4f0d3).
 - The truncation tolerance. ngspice drops ``trtol`` to 1 when XSPICE devices are present. The macro decks set ``xtrtol=3``, which is still tighter than ngspice's default of 7 for analog circuits.
 - The offset search. Both thresholds are bisected only at code 8 and at the trimmed code, the other six codes by their rising threshold (``sense_notes.rst``), which takes a sample from 50 to 57 short transients to 35 to 39.
 
@@ -158,6 +158,44 @@ Single runs at tt with three macro runs and two block-bench jobs on the machine 
      -
 
 The figures of ``base_march_tt`` agree to four digits with those of the 640 ns run ``m4_tt`` made before the cut, so the cut tail held nothing that a row reads.
+
+With the extracted slice in every column a macro run holds 4.0 GB. Five march runs at once on the extracted top-plate slice (runs ``t_march_*``, before the half unit lost its MIMs) took 821 to 852 s of CPU and 14.2 to 14.7 minutes each, with a peak of 4.00 GB each. With five macro runs and the crossings' block benches (up to 2.5 GB for the 16-slice timing bench) on the machine at once, the kernel killed the macro runs of a full sign-off (run ``dry_main``), so ``.ci/run`` now runs the main configuration alone and the others after it on every core.
+
+.. list-table:: march on the extracted slice, five corners at once (runs ``t_march_*``)
+   :header-rows: 1
+
+   * - Corner
+     - access (ns)
+     - bl_diff (mV)
+     - disturbance (mV)
+     - energy (pJ)
+   * - tt
+     - 2.76
+     - 148.4
+     - 54.6
+     - 10.85
+   * - ss_cold
+     - 4.14
+     - 99.1
+     - 52.3
+     - 8.45
+   * - ff_hot
+     - 2.14
+     - 157.6
+     - 56.8
+     - 14.42
+   * - fs_cold
+     - 3.35
+     - 114.1
+     - 46.3
+     - 8.51
+   * - sf_hot
+     - 2.47
+     - 172.0
+     - 65.9
+     - 13.55
+
+The read energy is judged at tt only. Against the schematic (2.08 ns, 193 mV, 6.1 mV and 8.05 pJ at tt) the drawn slice's wiring costs 0.7 ns of access at tt, 1 ns at ss_cold and 2.8 pJ a read, and its couplings into the bitlines show in the disturbance row (``layout_notes.rst``).
 
 Crossings
 ---------

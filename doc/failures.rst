@@ -63,3 +63,8 @@ The first drawing of the column slice passed DRC and LVS, but its extraction mov
 The offset bench on the extracted slice at tt (run ``x_offset_tt``, two samples) gave a step of -0.6 and -0.8 mV into code 15 and a range margin of -1.1 mV. With the wiring on the bottom-plate and half-unit nets scaled to zero in a copy of the extracted netlist (sample 1, runs ``exp_b0`` and ``exp_b0.3``) the steps were 1.7 to 2.2 mV and the margin 14.4 mV, and with 0.3 of it the step into code 15 fell to 0.77 mV. The slice alone was also slower, 2.78 ns from SAE to Q at ss_cold against 1.51 ns on the schematic, because every small gate of the decision path and both sense nodes drive several femtofarads of wire.
 
 Each unit is now switched at its top plate. Its bottom plate is on VSS, a series PMOS joins the top plate to the sense node while the bit is 1, and a tie PMOS holds it at VDDP while the bit is 0. Wiring on a switched node then adds to its weight only while the weight is on, and the sense nodes no longer cross the array (``sense_notes.rst``, ``layout_notes.rst``). The sense nodes carry 15 fF of wiring and SAE to Q at ss_cold is 2.18 ns. The half unit first kept its two MIMs in series behind the new switch and moved the offset by 0.83 (schematic) to 0.92 (extracted) of a step, because a unit's step is about half switch charge. It is now the switch and tie alone.
+
+A wake run that stopped before its host
+---------------------------------------
+
+The wake deck was cut to end at 510 ns, 10 ns after the host's last entry at tt. At ss_cold READY rose one cycle later than at tt, the host's last idle cycle ran to 510.1 ns, and the post-processing refused the run because the schedule had no end line (clean-clone CI of commit 8e4f0d3). The deck now ends at 530 ns.
