@@ -159,7 +159,7 @@ Single runs at tt with three macro runs and two block-bench jobs on the machine 
 
 The figures of ``base_march_tt`` agree to four digits with those of the 640 ns run ``m4_tt`` made before the cut, so the cut tail held nothing that a row reads.
 
-With the extracted slice in every column a macro run holds 4.0 GB. Five march runs at once on the extracted top-plate slice (runs ``t_march_*``, before the half unit lost its MIMs) took 821 to 852 s of CPU and 14.2 to 14.7 minutes each, with a peak of 4.00 GB each. With five macro runs and the crossings' block benches (up to 2.5 GB for the 16-slice timing bench) on the machine at once, the kernel killed the macro runs of a full sign-off (run ``dry_main``), so ``.ci/run`` now runs the main configuration alone and the others after it on every core.
+With the extracted slice in every column a macro run holds 4.0 GB. Five march runs at once on the extracted top-plate slice (runs ``t_march_*``, before the half unit lost its MIMs) took 821 to 852 s of CPU and 14.2 to 14.7 minutes each, with a peak of 4.00 GB each. With five macro runs and the crossings' block benches (up to 2.5 GB for the 16-slice timing bench) on the machine at once, the kernel killed the macro runs of a full sign-off (run ``dry_main``), so ``.ci/run`` now runs the main configuration alone and the others after it on every core. The clean-clone ``.ci/run`` of commit 8e4f0d3 took 65.8 minutes on 8 cores: the main configuration's benches 53.7 minutes and its planted fault 4.1, the crossings 7.8 and the drawn slice's configuration under a minute. The march and wake runs at five corners at once are the longest items, and the 150 offset samples follow them on the same five slots.
 
 .. list-table:: march on the extracted slice, five corners at once (runs ``t_march_*``)
    :header-rows: 1

@@ -26,22 +26,26 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices (nfet
 
 ## Results
 
-Every figure below is from the schematics (junction areas and estimated wire loads), simulated by `signoff run` in one `.ci/run` on a clean clone of commit 163e211 on 2026-12-24. No figure is from an extracted layout or from the yield model yet, and the model rows are not measured. The table is the run's own `build/signoff/kimtrimsram/spec/table.md`, copied unchanged. The bitline differential is taken where SAE leaves 10% of VDDP, before the sense amplifier acts on the bitlines. That run took 62.5 minutes on 8 cores, over the 40 minutes asked of CI, and the cut is still open (`ci_time` in `signoff/pending`).
+The table below is `build/signoff/kimtrimsram/spec/table.md` of one `.ci/run` on a clean clone of commit 8e4f0d3 on 2026-12-25, copied unchanged. The column slice is the extraction of its drawn layout (capacitance only) in all 16 columns of march, wake and standby and in the offset bench, and every other block is its schematic, which is why signoff labels the status "on the schematic". The bitline differential is taken where SAE leaves 10% of VDDP. The model rows are not measured, because the yield model is not built.
+
+In that run the wake bench ended 0.1 ns before its host at ss_cold, so the wake rows show as not measured. With the deck ending at 530 ns (commit ca98e70) the same corner gives no wrong bit, 10.93 cycles from release to the first correct read, code 8 in every column and 0.39 mV of VDDP at release (`signoff sim signoff/kimtrimsram.toml wake --corner ss_cold`), and the other four corners of the CI run give 9.72 to 9.85 cycles and no wrong bit.
+
+Four limits are missed on the drawn slice and stand in `signoff/pending` with their attempts: read access at ss_cold (4.14 ns against 4), read energy at tt (10.85 pJ against 10), the bitline disturbance (46 to 66 mV against 20) and the trim range at fs_cold (3 of 150 samples short). On the schematic with estimated wire loads all four were met (commit 163e211). The run took 65.8 minutes on 8 cores, over the 30 minutes that CI aims at (`ci_time`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | bits of the written pattern not read back (a bit never read counts as wrong), typical corner | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | bits of the written pattern not read back (a bit never read counts as wrong) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| bits of the pattern written before power-down not read back after wake-up | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| read access, clock edge to valid data | at most 4 | 3.1821 | ns | ss_cold | 1.589 | 3.1821 | met on the schematic |
-| bitline differential at SAE, smallest over the reads | at least 60 | 140.96 | mV | ss_cold | 140.96 | 227.13 | met on the schematic |
-| energy per 16-bit read | at most 10 | 8.0478 | pJ | tt | 8.0478 | 8.0478 | met on the schematic |
-| \|offset\| after trim, 30 fixed-seed mismatch samples | at most 4 | 2.188 | mV | sf_hot sample 9 | 0 | 2.188 | met on the schematic |
-| \|offset\| after trim, stretch goal | at most 2 | 2.188 | mV | sf_hot sample 9 | 0 | 2.188 | missed on the schematic (stretch) |
-| \|offset\| before trim, reported | no limit | 6.312 | mV | tt sample 1 | 0.312 | 11.062 | measured on the schematic (stretch) |
-| trim range left beyond each sample's untrimmed offset | at least 0 | 7.517 | mV | fs_cold sample 1 | 7.517 | 32.47 | met on the schematic |
-| power-down release to first correct read, calibration included | at most 20 | 9.8285 | cycles | ss_cold | 9.6684 | 9.8285 | met on the schematic |
-| supply current in power-down, array included | at most 2 | 0.033156 | uA | ff_hot | 0.033156 | 0.033156 | met on the schematic |
+| bits of the pattern written before power-down not read back after wake-up | at most 0 |  | bits |  |  |  | not measured |
+| read access, clock edge to valid data | at most 4 | 4.1383 | ns | ss_cold | 2.1379 | 4.1383 | missed on the schematic |
+| bitline differential at SAE, smallest over the reads | at least 60 | 99.167 | mV | ss_cold | 99.167 | 172.04 | met on the schematic |
+| energy per 16-bit read | at most 10 | 10.848 | pJ | tt | 10.848 | 10.848 | missed on the schematic |
+| \|offset\| after trim, 30 fixed-seed mismatch samples | at most 4 | 3.702 | mV | sf_hot sample 29 | 0.062 | 3.702 | met on the schematic |
+| \|offset\| after trim, stretch goal | at most 2 | 3.702 | mV | sf_hot sample 29 | 0.062 | 3.702 | missed on the schematic (stretch) |
+| \|offset\| before trim, reported | no limit | 1.812 | mV | tt sample 1 | 0.188 | 12.562 | measured on the schematic (stretch) |
+| trim range left beyond each sample's untrimmed offset | at least 0 | -4.884 | mV | fs_cold sample 7 | -4.884 | 29.167 | missed on the schematic |
+| power-down release to first correct read, calibration included | at most 20 |  | cycles |  |  |  | not measured |
+| supply current in power-down, array included | at most 2 | 0.033099 | uA | ff_hot | 0.033099 | 0.033099 | met on the schematic |
 | failure probability per word read, SAE timed for a 4 ns read (model) | at most 1e-06 |  |  |  |  |  | not measured |
 | failure probability per word read with 64 cells per bitline (model) | at most 1e-06 |  |  |  |  |  | not measured (stretch) |
 | model differential at SAE against the transistors | at most 10 |  | % |  |  |  | not measured |
@@ -54,11 +58,15 @@ Every figure below is from the schematics (junction areas and estimated wire loa
 | largest difference between the columns' trim codes after wake-up, march | at most 1 | 0 | codes | tt | 0 | 0 | met on the schematic |
 | lowest trim code after wake-up, march | at least 1 | 8 | codes | tt | 8 | 8 | met on the schematic |
 | highest trim code after wake-up, march | at most 14 | 8 | codes | tt | 8 | 8 | met on the schematic |
-| largest difference between the columns' trim codes after a cold wake-up | at most 1 | 0 | codes | tt | 0 | 0 | met on the schematic |
-| lowest trim code after a cold wake-up | at least 1 | 8 | codes | tt | 8 | 8 | met on the schematic |
-| highest trim code after a cold wake-up | at most 14 | 8 | codes | tt | 8 | 8 | met on the schematic |
-| largest loss of BL - BLB against the data from the wordline's fall below 0.45 V until SAE falls or the precharge starts | at most 20 | 8.4716 | mV | sf_hot | 4.1677 | 8.4716 | met on the schematic |
-| VDDP when PD is released after the power-down | at most 0.1 | 9.47e-05 | V | tt | 1.44e-05 | 9.47e-05 | met on the schematic |
+| largest difference between the columns' trim codes after a cold wake-up | at most 1 |  | codes |  |  |  | not measured |
+| lowest trim code after a cold wake-up | at least 1 |  | codes |  |  |  | not measured |
+| highest trim code after a cold wake-up | at most 14 |  | codes |  |  |  | not measured |
+| largest loss of BL - BLB against the data from the wordline's fall below 0.45 V until SAE falls or the precharge starts | at most 20 | 65.837 | mV | sf_hot | 46.249 | 65.837 | missed on the schematic |
+| VDDP when PD is released after the power-down | at most 0.1 |  | V |  |  |  | not measured |
+| bitcell flipped by a read with both bitlines held at VDD, 30 fixed-seed mismatch samples | at most 0 | 0 |  | fs_cold sample 1 | 0 | 0 | met on the schematic |
+| bitcell not written by the stand-in write stack on 30 fF bitlines, 30 fixed-seed mismatch samples | at most 0 | 0 |  | fs_cold sample 1 | 0 | 0 | met on the schematic |
+| bitline level at which the cell flips as bl is ramped down with the wordline on, reported | no limit | 455.81 | mV | fs_cold sample 1 | 414.45 | 750.21 | measured on the schematic (stretch) |
+| highest level of the stored 0 during a read with both bitlines held at VDD, reported | no limit | 101.42 | mV | fs_cold sample 1 | 75.248 | 152.13 | measured on the schematic (stretch) |
 
 ## Sign-off
 
@@ -72,13 +80,13 @@ Run the main job, the march bench of the whole macro at the typical corner:
 
     make march
 
-It takes about 15 minutes on one core and holds about 3.8 GB, and ngspice prints nothing until the run ends.
+It takes about 14 minutes on one core (five such runs at once took 14.2 to 14.7 minutes each, runs `t_march_*`) and holds 4.0 GB, and ngspice prints nothing until the run ends.
 
 Pass the tests:
 
     make test
 
-Each command builds what it needs (the co-simulation images under `build/cosim`, the slice's GDS under `build/layout` and the Python packages). `make signoff` runs the whole sign-off, which takes most of an hour on 8 cores.
+Each command builds what it needs (the co-simulation images under `build/cosim`, the slice's GDS under `build/layout` and the Python packages). `make signoff` runs the main configuration, which took about 58 minutes on 8 cores in CI.
 
 ## Ports
 
