@@ -1,7 +1,7 @@
 Sense path and trim
 ===================
 
-Every column ends in a column slice: a PMOS precharge and equalizer, a voltage-latch sense amplifier (VLSA) with a decision latch and a Q latch, two 4-bit MIM trim banks on the sense nodes, a half unit for calibration, the write driver and the buffers for the trim code, CALH and D. All of it runs from VDDP. The bank on SN follows the controller's code, the bank on SNB is held at 1000, and a higher code puts more capacitance on SN, which moves the decision at zero input towards ``dec`` = 1. On the extracted slice the offset falls by 2.75 to 5.5 mV a code step at code 8 over the five corners, and by less at the lowest codes (below). Over 150 mismatch samples (30 at each corner, clean-clone CI of commit 8e4f0d3) the untrimmed offset reaches 12.6 mV and the worst offset after trim is 3.70 mV (sf_hot), inside the 4 mV limit.
+Every column ends in a column slice: a PMOS precharge and equalizer, a voltage-latch sense amplifier (VLSA) with a decision latch and a Q latch, two 4-bit MIM trim banks on the sense nodes, a half unit for calibration, the write driver and the buffers for the trim code, CALH and D. All of it runs from VDDP. The bank on SN follows the controller's code, the bank on SNB is held at 1000, and a higher code puts more capacitance on SN, which moves the decision at zero input towards ``dec`` = 1. On the extracted slice the offset falls by 1.6 (fs_cold) to 4.1 mV (sf_hot) for the step from code 8 to 9 over the mismatch samples, and by less at the lowest codes (below). Over 150 mismatch samples (30 at each corner, clean-clone CI of commit 8e4f0d3) the untrimmed offset reaches 12.6 mV and the worst offset after trim is 3.70 mV (sf_hot), inside the 4 mV limit.
 
 The slice was sized a second time to cut the read energy. A read now draws 0.35 pJ a column at tt against 0.54 pJ before, and the march reads a word for 7.83 pJ.
 
