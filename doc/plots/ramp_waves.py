@@ -1,10 +1,6 @@
 """VDD, PGOOD and VDDP of the two slow-ramp switches of the power_up bench, PD low and PD high."""
 
 import argparse
-import os
-import subprocess
-import sys
-import tempfile
 from pathlib import Path
 
 import matplotlib
@@ -12,8 +8,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
-from waves import read_raw  # noqa: E402
+from rerun import rerun  # noqa: E402
 
 NODES = ["v(vdd2)", "v(pgood2)", "v(vddp2)", "v(pgood3)", "v(vddp3)"]
 
@@ -27,27 +22,7 @@ def main():
     parser.add_argument("--out", type=Path, required=True)
     options = parser.parse_args()
 
-    # RERUN WITH A RAW FILE
-    # The bench keeps no waveforms, so its deck is run again in a scratch copy with one write line,
-    # under the start-up file that signoff wrote for the run's configuration.
-    init = options.run.resolve().parents[2] / "spice"
-    if not (init / ".spiceinit").exists():
-        sys.exit(f"no .spiceinit in {init}; give a run folder that signoff made")
-    with tempfile.TemporaryDirectory() as scratch:
-        folder = Path(scratch)
-        for name in ("run.sp", "cells.spice"):
-            (folder / name).write_text((options.run / name).read_text())
-        deck = (folder / "run.sp").read_text()
-        marker = "tran 5p 10.5u 0 0.5n uic"
-        if marker not in deck:
-            sys.exit(f"no '{marker}' line in {options.run / 'run.sp'}")
-        deck = deck.replace(marker, f"{marker}\nwrite ramp.raw {' '.join(NODES)}", 1)
-        (folder / "run.sp").write_text(deck)
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                              env=dict(os.environ, SPICE_USERINIT_DIR=str(init)))
-        if done.returncode or not (folder / "ramp.raw").exists():
-            sys.exit(f"ngspice failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
-        waves = read_raw(folder / "ramp.raw")
+    waves = rerun(options.run, "tran 5p 10.5u 0 0.5n uic", NODES)
 
     # PLOT
     inside = (waves.time >= options.start * 1e-6) & (waves.time <= options.stop * 1e-6)
