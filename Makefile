@@ -3,7 +3,7 @@ CONFIG := signoff/kimtrimsram.toml
 COSIM := build/cosim
 BENCH_SOURCES := rtl/controller.sv benches/controller_cosim.sv benches/host.sv benches/bench_top.sv
 
-.PHONY: all cosim layout decks march test signoff clean
+.PHONY: all cosim layout decks march test signoff offset300 figures clean
 
 all: cosim layout
 
@@ -48,6 +48,24 @@ test: cosim layout build/requirements.done
 
 signoff: cosim layout build/requirements.done
 	signoff run $(CONFIG)
+
+# LONG RECORDS
+# 300 mismatch samples of the offset bench at each corner, outside CI.
+RECORDS := build/records
+offset300: cosim layout build/requirements.done
+	for corner in tt ss_cold ff_hot fs_cold sf_hot; do \
+	  signoff sim $(CONFIG) offset --corner $$corner --samples 300 --out $(RECORDS)/offset300_$$corner || exit 1; \
+	done
+
+# DATASHEET FIGURES
+# RUN is the folder of a whole sign-off run of the main configuration, MODEL a sample folder of its model bench.
+RUN ?= build/signoff/kimtrimsram
+MODEL ?= $(RUN)/spec/model/ss_cold_sample_1
+figures: build/requirements.done
+	$(PYTHON) doc/plots/offset_histogram.py $(RUN)/spec/values.csv --out doc/offset_histogram.png
+	$(PYTHON) doc/plots/failure_vs_time.py $(MODEL)/model_parameters.json --out doc/failure_vs_time.png
+	$(PYTHON) doc/plots/model_read.py $(MODEL) --out doc/model_read.png
+	$(PYTHON) layout/plot_layout.py
 
 clean:
 	rm -rf build

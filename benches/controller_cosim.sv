@@ -1,7 +1,7 @@
 // Bench-side wrapper that gives the controller RTL the supply behaviour of its VDDP domain in co-simulation.
 `timescale 1ns/100ps
 module controller_cosim #(
-  parameter real OUTPUT_DELAY = 2.0,  // ns, stand-in for the routed clock-to-output delay
+  parameter real OUTPUT_DELAY = 2.65,  // ns, the routed worst clock-to-output delay at the slow corner (flow bench, 2.644 ns)
   parameter int  SEED = 7
 ) (
   input  wire        clk,

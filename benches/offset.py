@@ -13,10 +13,10 @@ ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 10e-9
 FIRST_EDGE = 1.5e-9         # first rising edge of CLK
 CLOCK_EDGE = 150e-12
-SAE_DELAY = 1.06e-9         # rising edge to SAE in calibration, sae_cal_ns of the timing bench at tt
+SAE_DELAY = 0.98e-9         # rising edge to SAE in calibration, sae_cal_ns of the timing bench at tt
 WLEN_DELAY = 0.5e-9
 CONTROL_EDGE = 100e-12
-CONTROL_DELAY = 2e-9        # the wrapper's clock-to-output delay of the controller
+CONTROL_DELAY = 2.65e-9     # the wrapper's clock-to-output delay of the controller, OUTPUT_DELAY of controller_cosim.sv
 PGOOD_TIME = 1e-9
 CAL_CYCLES = 14
 SAMPLE_BEFORE_FALL = 0.2e-9  # dec is read this long before CLK falls, as the controller does
@@ -591,12 +591,12 @@ def read_calibration_log(path, vdd, cycles=CAL_CYCLES):
 
 # MAIN
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    use_netlist(netlist)
+def characterise(folder, header, netlist, vdd, ends=True):
+    """Calibrate the slice on its column with the controller, then search its offsets; the figures by name.
 
+    Without ends, the codes 0, 1, 14 and 15 are not searched and their figures are left out.
+    """
+    use_netlist(netlist)
     record, draws = run_calibration(folder, header, netlist, vdd)
     cycles, code = search_cycles(record)
 
@@ -635,6 +635,10 @@ def main():
         lower = threshold(MID_CODE - 1, middle + upper, TIGHT_MV) - middle
 
         # ENDS
+        if not ends:
+            measure(code, rising[MID_CODE] + (MID_CODE - code) * upper, CLOSE_MV)
+            return {"code": code, "decisions_agree": agree, "untrimmed_mv": offsets[MID_CODE],
+                    "trimmed_mv": offsets[code], "step_code8_mv": upper, "search_runs": bench.runs}
         threshold(0, middle + MID_CODE * lower * LOW_END_RATIO, CLOSE_MV)
         threshold(1, rising[0] - lower * FIRST_STEP_RATIO, FINE_MV)
         threshold(15, middle - (15 - MID_CODE) * upper * HIGH_END_RATIO, CLOSE_MV)
@@ -649,23 +653,32 @@ def main():
     # step_code7 crosses the MSB and step_code15 is the last step, from 14 to 15
     steps = {0: rising[0] - rising[1], 7: rising[7] - rising[8], 8: rising[8] - rising[9], 15: rising[14] - rising[15]}
     ends = {end: rising[end] - hysteresis[MID_CODE] / 2 for end in (0, 15)}
-    print(f"draws_agree = {len(DRAW_PROBES)}")
-    print(f"decisions_agree = {agree}")
-    print(f"code = {code}")
-    print(f"untrimmed_mv = {offsets[MID_CODE]:.3f}")
-    print(f"untrimmed_abs_mv = {abs(offsets[MID_CODE]):.3f}")
-    print(f"trimmed_mv = {offsets[code]:.3f}")
-    print(f"trimmed_abs_mv = {abs(offsets[code]):.3f}")
-    print(f"hysteresis_mv = {worst(hysteresis.values()):.3f}")
-    print(f"offset_code0_mv = {ends[0]:.3f}")
-    print(f"offset_code15_mv = {ends[15]:.3f}")
-    print(f"step_code0_mv = {steps[0]:.3f}")
-    print(f"step_code7_mv = {steps[7]:.3f}")
-    print(f"step_code8_mv = {steps[8]:.3f}")
-    print(f"step_code15_mv = {steps[15]:.3f}")
-    print(f"range_margin_mv = {range_margin(ends[0], ends[15], steps[0], steps[15]):.3f}")
-    print(f"search_runs = {bench.runs}")
+    return {
+        "draws_agree": len(DRAW_PROBES),
+        "decisions_agree": agree,
+        "code": code,
+        "untrimmed_mv": offsets[MID_CODE],
+        "untrimmed_abs_mv": abs(offsets[MID_CODE]),
+        "trimmed_mv": offsets[code],
+        "trimmed_abs_mv": abs(offsets[code]),
+        "hysteresis_mv": worst(hysteresis.values()),
+        "offset_code0_mv": ends[0],
+        "offset_code15_mv": ends[15],
+        "step_code0_mv": steps[0],
+        "step_code7_mv": steps[7],
+        "step_code8_mv": steps[8],
+        "step_code15_mv": steps[15],
+        "range_margin_mv": range_margin(ends[0], ends[15], steps[0], steps[15]),
+        "search_runs": bench.runs,
+    }
 
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    figures = characterise(folder, header, netlist, float(os.environ["SIGNOFF_VDD"]))
+    for name, value in figures.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.3f}")
 
 if __name__ == "__main__":
     try:

@@ -23,7 +23,7 @@ module offset_cosim (
     .ready    (ready)
   );
 
-  // Worst-case clock-to-output of the routed controller.
-  assign #2 bench_out = {trim, cal, cal_half, settled, ready};
+  // Worst-case clock-to-output of the routed controller at the slow corner (flow bench, 2.644 ns).
+  assign #2.65 bench_out = {trim, cal, cal_half, settled, ready};
 
 endmodule

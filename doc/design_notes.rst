@@ -197,6 +197,49 @@ With the extracted slice in every column a macro run holds 4.0 GB. Five march ru
 
 The read energy is judged at tt only. Against the schematic (2.08 ns, 193 mV, 6.1 mV and 8.05 pJ at tt) the drawn slice's wiring costs 0.7 ns of access at tt, 1 ns at ss_cold and 2.8 pJ a read, and its couplings into the bitlines show in the disturbance row (``layout_notes.rst``).
 
+Access and read energy on the extracted slice
+---------------------------------------------
+
+With the extracted slice the read at ss_cold missed the 4 ns access by 0.14 ns. In the worst read of ``t_march_ss_cold`` the wordline crosses half of VDDP 0.84 ns after the clock edge and falls below 0.45 V at 1.27 ns, SAE leaves 10% at 1.42 ns and reaches 90% only at 2.03 ns, and the last Q bit settles at 4.14 ns. The wordline was therefore off 0.15 ns before the sense onset, and SAE's slow rise under about 450 fF of load delayed the tail in every column. Both belong to the timing block, which stays a schematic, so each attempt below changes ``spice/timing.spice`` alone and was run at ss_cold in a copy of the tree (march bench, extracted slice, runs named by their folder).
+
+.. list-table:: attempts on the access time, march at ss_cold
+   :header-rows: 1
+
+   * - Attempt
+     - access (ns)
+     - bl_diff (mV)
+     - disturbance (mV)
+     - energy at ss_cold (pJ)
+   * - top-plate drawing as committed (``t_march_ss_cold``)
+     - 4.14
+     - 99.1
+     - 52.3
+     - 8.45
+   * - second stage of ``timing_sae_hold`` at L = 0.2 um (``var_hold``)
+     - 4.00
+     - 104.6
+     - 49.8
+     - 8.44
+   * - SAE taper and driver widened, 8 / 20 um at the output (``var_drive``)
+     - 3.97
+     - 99.9
+     - 52.9
+     - 8.51
+   * - second stage of ``timing_sae_chain`` removed (``var_chain``)
+     - 4.28
+     - -0.4
+     - 44.1
+     - 8.65
+   * - hold stage and driver together (``var_both``)
+     - 3.84
+     - 105.9
+     - 47.4
+     - 8.51
+
+The shorter chain ended the wordline so early that one read reached SAE with its differential still of the wrong sign, so it was dropped (``failures.rst``). The hold stage and the wider driver together are in the design. In the timing bench at ss_cold SAE still rises 0.45 ns after WLEN falls (``sae_after_wlen_ns``, 0.56 ns before).
+
+The same timing costs read energy at tt, 10.94 pJ against 10.85 pJ (``var_both``, march at tt), because the wider driver switches more of its own capacitance. The read energy stays missed. The sense node is 75 fF with the isolation open (model bench, tt), and the losing node swings fully in each of the 16 columns, which alone is about 3.9 pJ a read. SAE carries 28 fF a column, 13.6 fF of it the slice's drawn wire. Neither moves without a compact drawing of the slice, which is the next attempt.
+
 Crossings
 ---------
 

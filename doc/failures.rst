@@ -68,3 +68,9 @@ A wake run that stopped before its host
 ---------------------------------------
 
 The wake deck was cut to end at 510 ns, 10 ns after the host's last entry at tt. At ss_cold READY rose one cycle later than at tt, the host's last idle cycle ran to 510.1 ns, and the post-processing refused the run because the schedule had no end line (clean-clone CI of commit 8e4f0d3). The deck now ends at 530 ns.
+
+A shorter SAE chain read a differential of the wrong sign
+---------------------------------------------------------
+
+To shorten the read at ss_cold, the second stage of ``timing_sae_chain`` was removed. The wordline then ended so early that in one read of the march at ss_cold the bitline differential at SAE's 10% crossing was -0.4 mV, and the access grew to 4.28 ns because that column resolved late. The chain keeps both stages. The access was recovered in the hold instead, by a shorter second stage of ``timing_sae_hold`` and a wider SAE driver (``design_notes.rst``).
+

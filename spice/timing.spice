@@ -43,9 +43,9 @@ xsae_n ck ck_late sense sae_n vddp vss timing_nand3 wn=1.26 wp=0.84 $ CLK ends t
 * SAE waits for the wordline to fall below the cells' threshold, so that no cell acts on a bitline after
 * the isolation has closed and the differential is all in the bitlines when the sense amplifier starts.
 xsae_hold sae_n sae_nd vddp vss timing_sae_hold
-xsae_1 sae_nd sae_1 vddp vss timing_inv wn=0.84 wp=1.68 $ taper to the SAE driver
-xsae_2 sae_1 sae_2 vddp vss timing_inv wn=2.5 wp=5 $ taper to the SAE driver
-xsae sae_2 sae vddp vss timing_inv wn=6 wp=12 $ 16 isolation pairs, tails and latch gates, about 400 fF
+xsae_1 sae_nd sae_1 vddp vss timing_inv wn=1.26 wp=2.52 $ taper to the SAE driver, also drives qen_n
+xsae_2 sae_1 sae_2 vddp vss timing_inv wn=4 wp=8 $ taper to the SAE driver
+xsae sae_2 sae vddp vss timing_inv wn=8 wp=20 $ 16 slices of 28 fF each; the wide PMOS closes the isolation 0.14 ns sooner at ss_cold
 
 * Q LATCH ENABLE
 xqen_n sae_1 read qen_n vddp vss timing_nand2 wn=0.84 wp=0.84 $ reads only, matched to the SAE taper
@@ -102,7 +102,7 @@ xstage1 mid1 out vddp vss timing_sae_stage l=0.2
 .ends timing_sae_chain
 .subckt timing_sae_hold in out vddp vss
 xstage0 in mid1 vddp vss timing_sae_stage l=0.35
-xstage1 mid1 out vddp vss timing_sae_stage l=0.35
+xstage1 mid1 out vddp vss timing_sae_stage l=0.2 $ short stage, the wordline is below 0.45 V before SAE leaves 10% at every corner
 .ends timing_sae_hold
 .subckt timing_sae_stage in out vddp vss params: l=0.35
 xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={l} ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ channel length sets the stage delay
