@@ -39,6 +39,8 @@ Q_LOAD_FF = 10               # the march's pin load
 # CHARACTERISATION
 CELLS = 100                  # separate bitcells, each its own mismatch draw
 WORDLINE_STEP_V = 0.05
+RAMP = 20e-9                # the wordline ramp of the current sweeps, slow enough to be static
+RAMP_POINTS = 400
 AC_HZ = 1e6
 NOISE_START_HZ = 1e3
 NOISE_STOP_HZ = 1e11
@@ -133,25 +135,48 @@ def wire_per_cell():
 
 # DECKS
 
+def clock_points():
+    """CLK for one read: low, a rising edge at FIRST_EDGE, a falling edge half a period later."""
+    high = FIRST_EDGE + PERIOD / 2
+    return (f"0 0 {FIRST_EDGE:g} 0 {FIRST_EDGE + CLOCK_EDGE:g} {{vdd}} {high:g} {{vdd}} "
+            f"{high + CLOCK_EDGE:g} 0 {FIRST_EDGE + 2 * PERIOD:g} 0")
+
+
+def swept(path, columns, vdd):
+    """Currents of a wordline ramp at the wordline voltages of the table grid, from a wrdata file whose
+    first vector is the wordline."""
+    _, values = read_table(path, columns + 1)
+    wordline, currents = values[:, 0], values[:, 1:]
+    if np.any(np.diff(wordline) < -1e-3) or wordline[0] > 0.01 or wordline[-1] < vdd - 0.01:
+        raise BenchError(f"the wordline in {path} did not ramp from 0 to VDD")
+    grid = np.linspace(0, vdd, int(round(vdd / WORDLINE_STEP_V)) + 1)
+    return grid, np.column_stack([np.interp(grid, wordline, current) for current in currents.T])
+
+
 def header_lines(title, header, netlist, extra=()):
     return [title, f".include {header}", f".include {netlist}", *extra, ".options reltol=1e-4", "",
             "* SUPPLY", "vvdd vdd 0 {vdd}", "rvddp vdd vddp 0.5", ""]
 
 
 def bitcell_deck(header, netlist, folder):
-    """CELLS cells storing 0, BL and BLB held at VDD, every wordline swept together."""
+    """CELLS cells storing 0, BL and BLB held at VDD, every wordline ramped together.
+
+    The sweep is a slow transient ramp rather than a DC sweep, because a DC sweep of many bistable
+    cells can land a point on another state.
+    """
     lines = header_lines("* model bench, separate bitcells", header, netlist)
     lines += ["* CELLS", "* Each BL has its own ammeter. vblac carries the AC source that reads their capacitance.",
-              "vblac blsupply 0 dc {vdd} ac 1", "vwl wl 0 dc 0"]
+              "vblac blsupply 0 dc {vdd} ac 1", f"vwl wl 0 dc 0 pwl(0 0 {RAMP:g} {{vdd}})"]
     for cell in range(CELLS):
         lines += [f"xcell{cell} bl{cell} blb{cell} wl vdd 0 bitcell",
                   f"vbl{cell} blsupply bl{cell} 0",
                   f"vblb{cell} vdd blb{cell} 0"]
     lines.append(".nodeset " + " ".join(f"v(xcell{cell}.q)=0 v(xcell{cell}.qb)={{vdd}}" for cell in range(CELLS)))
+    lines.append(".ic " + " ".join(f"v(xcell{cell}.q)=0 v(xcell{cell}.qb)={{vdd}}" for cell in range(CELLS)))
     currents = " ".join(f"i(vbl{cell})" for cell in range(CELLS))
     lines += ["", ".control", "set wr_singlescale=false", "set wr_vecnames=false",
-              f"dc vwl 0 {{vdd}} {WORDLINE_STEP_V}",
-              f"wrdata {folder / 'cells.txt'} {currents}",
+              f"tran {RAMP / RAMP_POINTS:g} {RAMP:g}",
+              f"wrdata {folder / 'cells.txt'} v(wl) {currents}",
               f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
               f"let c_cells = imag(-i(vblac)) / (2 * pi * {AC_HZ:g})",
               "print c_cells", "quit", ".endc", ".end"]
@@ -228,11 +253,10 @@ def column_deck(header, netlist, folder, pins):
     address = [(READ_ROW >> bit) & 1 for bit in range(4)]
     data = " ".join(f"d{bit}" for bit in range(COLUMNS))
     registered = " ".join(f"dr{bit}" for bit in range(COLUMNS))
-    high = PERIOD / 2 - CLOCK_EDGE
     lines = header_lines("* model bench, one column read", header, netlist, [f".include {ROOT / 'spice' / 'column.spice'}"])
     lines += [
         "* CLOCK AND PINS",
-        f"vclk clk_source 0 pulse(0 {{vdd}} {FIRST_EDGE} {CLOCK_EDGE} {CLOCK_EDGE} {high} {PERIOD})",
+        f"vclk clk_source 0 pwl({clock_points()})",
         f"rclk clk_source clk {PIN_OHMS}",
         "vhigh high 0 {vdd}",
         f"rcs high cs {PIN_OHMS}", f"rwe 0 we {PIN_OHMS}", f"rcal 0 cal {PIN_OHMS}", f"rrdy high rdy {PIN_OHMS}",
@@ -262,7 +286,7 @@ def column_deck(header, netlist, folder, pins):
         "* Open through the read, 1 ohm while the read cell's current is swept.",
         "vfbl bl_force 0 {vdd}", f"rfbl bl_force bl {OPEN_OHMS:g}",
         "vfblb blb_force 0 {vdd}", f"rfblb blb_force blb {OPEN_OHMS:g}",
-        "vfwl wl_force 0 0", f"rfwl wl_force wl{READ_ROW} {OPEN_OHMS:g}",
+        f"vfwl wl_force 0 pwl(0 0 {RAMP:g} {{vdd}})", f"rfwl wl_force wl{READ_ROW} {OPEN_OHMS:g}",
         "",
         "* PATTERN",
         *(f".ic v(xcol.xcell{row}.q)={'{vdd}' if row == READ_ROW else 0} "
@@ -272,14 +296,16 @@ def column_deck(header, netlist, folder, pins):
         "",
         ".control",
         "set wr_singlescale=false", "set wr_vecnames=false",
-        f"alter rfbl = {FORCE_OHMS}", f"alter rfblb = {FORCE_OHMS}", f"alter rfwl = {FORCE_OHMS}",
-        f"dc vfwl 0 {{vdd}} {WORDLINE_STEP_V}",
-        "let cell_current = -i(vfblb)", "let far_current = -i(vfbl)",
-        f"wrdata {folder / 'read_cell.txt'} cell_current far_current",
-        f"alter rfbl = {OPEN_OHMS:g}", f"alter rfblb = {OPEN_OHMS:g}", f"alter rfwl = {OPEN_OHMS:g}",
         "let r_open = @rfwl[resistance]", "print r_open",
         f"tran {STEP:g} {FIRST_EDGE + PERIOD:g}",
         f"wrdata {folder / 'read.txt'} v(clk) v(wl{READ_ROW}) v(bl) v(blb) v(xslice.sn) v(xslice.snb) v(sae) v(q) v(pcb) v(vddp)",
+        "destroy all",
+        "* The clock stays low through the sweep, so the precharge is on and carries no current at VDD.",
+        "alter @vclk[pwl] = [ 0 0 1 0 ]",
+        f"alter rfbl = {FORCE_OHMS}", f"alter rfblb = {FORCE_OHMS}", f"alter rfwl = {FORCE_OHMS}",
+        f"tran {RAMP / RAMP_POINTS:g} {RAMP:g}",
+        "let cell_current = -i(vfblb)", "let far_current = -i(vfbl)",
+        f"wrdata {folder / 'read_cell.txt'} v(wl{READ_ROW}) cell_current far_current",
         "quit", ".endc", ".end",
     ]
     return lines
@@ -290,9 +316,9 @@ def column_deck(header, netlist, folder, pins):
 def cell_tables(folder, text, vdd):
     """Mean and sigma of the cell current against the wordline over the separate cells, and each cell's
     BL capacitance."""
-    voltage, currents = read_table(folder / "cells.txt", CELLS)
-    if abs(voltage[0]) > 1e-6 or abs(voltage[-1] - vdd) > WORDLINE_STEP_V:
-        raise BenchError(f"the wordline sweep ran from {voltage[0]:.3f} to {voltage[-1]:.3f} V, not 0 to VDD")
+    voltage, currents = swept(folder / "cells.txt", CELLS, vdd)
+    if np.any(np.diff(currents, axis=0) < -0.02 * currents[-1]):
+        raise BenchError("a separate cell's current fell as its wordline rose, so it changed state in the sweep")
     if np.any(currents[-1] <= currents[0]):
         raise BenchError("a separate cell drew no more current with its wordline on than off, so it flipped or is swapped")
     capacitance = figures(text, ["c_cells"], "bitcell deck")["c_cells"] / CELLS
@@ -368,9 +394,11 @@ def main():
     text = run_deck(folder, "column", column_deck(header, netlist, folder, pins))
     if figures(text, ["r_open"], "column deck")["r_open"] < OPEN_OHMS / 2:
         raise BenchError("the forcing resistors stayed closed through the read")
-    voltage, swept = read_table(folder / "read_cell.txt", 2)
-    read_cell = CurrentTable(voltage, swept[:, 0], np.zeros_like(voltage))
-    column_leakage = swept[0, 1] / (ROWS - 1)
+    voltage, currents = swept(folder / "read_cell.txt", 2, vdd)
+    if np.any(np.diff(currents[:, 0]) < -0.02 * currents[-1, 0]):
+        raise BenchError("the read cell's current fell as its wordline rose, so it changed state in the sweep")
+    read_cell = CurrentTable(voltage, currents[:, 0], np.zeros_like(voltage))
+    column_leakage = currents[0, 1] / (ROWS - 1)
     time, trace = read_record(folder)
     edge = crossing(time, trace["clk"], vdd / 2, +1, FIRST_EDGE - PERIOD / 4, "CLK")
     floating = crossing(time, trace["pcb"], vdd / 2, +1, edge - 1e-9, "PCB")

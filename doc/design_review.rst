@@ -120,8 +120,8 @@ The plan was reviewed before any circuit existed, against the specification alon
    * - 17
      - The sense instant lies inside the wordline's rising edge, so a model that integrates a constant I_ON from the threshold crossing gives 2.4 to 3.7 times the charge.
      - serious
-     - The model takes the cell current at several wordline voltages and integrates it along the recorded wordline waveform.
-     - Not built yet: ``kimtrimsram:spec:model_agreement``.
+     - The model takes the cell current at wordline voltages from 0 to VDD in 50 mV steps and integrates it along the wordline waveform that its own column read records, through the bitline and the sense node joined by the isolation resistance.
+     - model bench, row ``model_agreement`` at five corners (``model_notes.rst``).
    * - 18
      - An extraction that lists every finger as its own device brings a macro run to about 5,200 instances and 4.2 GB, so CI could not close in 30 minutes.
      - serious
@@ -130,5 +130,5 @@ The plan was reviewed before any circuit existed, against the specification alon
    * - 19
      - A flow that constrains the trim code, CAL and CALH against the next sense enable passes a weight-4 line that switches 0.3 ns after the rising edge, which leaves about 25 mV of false differential on a node that is restored only while CLK is low.
      - moderate
-     - The required time is the rising edge less the precharge restore time measured at ss_cold.
-     - Not built yet: ``kimtrimsram:spec:controller_slack_slow``.
+     - The required time is the rising edge less the precharge restore time measured at ss_cold (restore bench, 1.43 ns on the extracted slice, 1.45 ns in the SDC).
+     - flow bench, rows ``controller_slack_slow`` and ``controller_slack_fast``; restore bench (``control_notes.rst``).

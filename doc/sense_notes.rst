@@ -78,6 +78,58 @@ The nodes carry no fixed MIM. The four fixed units that each node held before we
 
 Codes 0 to 3 give little or reversed steps on the top-plate bank. Without mismatch at fs_cold the extracted slice's threshold is -18.6, -12.1, -10.1, -8.1 and -8.4 mV at codes 0 to 4 and then falls by about 1.3 mV a code to -23.6 mV at code 15. The schematic shows the same start in weaker form (0.7 mV from code 0 to 1 at tt, then 3.1 to 4.4 mV). The first units that join a light SN move the decision the wrong way, and with 8 fF fixed on each node the low codes still rise (-12.9 to -6.9 mV over codes 0 to 3), so the node's lightness is not the whole cause, which is not found yet. The positive end of the range therefore stops near code 1 to 3, and three of 150 samples at fs_cold fall outside it (``trim_range`` in ``signoff/pending``).
 
+We then tested whether the edge of SAE causes it, because a light node takes a larger kick through the isolation devices' overlap. The static deck of the offset bench was run without mismatch at fs_cold on the extracted slice of commit b239e53 by ``benches/code_sweep.py``, with the bench's control edges at 30, 100 and 400 ps and the rising threshold bisected at each code to 0.25 mV. Its header was that of a tt sample of the model bench, edited to the fs models (nominal passives), 1.62 V and -40 C.
+
+.. list-table:: rising threshold (mV) against code, fs_cold without mismatch
+   :header-rows: 1
+
+   * - edge
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 7
+     - 8
+     - 9
+     - 12
+     - 15
+   * - 30 ps
+     - 7.50
+     - 10.38
+     - 10.25
+     - 10.13
+     - 7.75
+     - 1.38
+     - -0.88
+     - -3.25
+     - -10.50
+     - -17.38
+   * - 100 ps
+     - 7.75
+     - 10.63
+     - 10.25
+     - 9.88
+     - 7.75
+     - 1.88
+     - -0.88
+     - -3.00
+     - -10.00
+     - -16.63
+   * - 400 ps
+     - 10.25
+     - 11.63
+     - 10.75
+     - 9.88
+     - 7.50
+     - 1.88
+     - -0.63
+     - -2.50
+     - -8.75
+     - -14.63
+
+The edge changes the upper codes by up to 2 mV, but codes 0 to 3 stay flat or reversed at every edge, so the kick is not the cause. The weight-1 unit moves the threshold by 2.1 mV between codes 7 and 6 and by 0.4 mV between codes 3 and 2, so a unit acts weakly only while the weight-4 and weight-8 units are off. This is recorded as an analysis, not as an attempt, and the cause is still open.
+
 The bank buffers in the slice keep their sizes from the bottom-plate banks, and the SNB bank is held at 1000 through the same buffers, so both banks see the same gate drive while the nodes fall.
 
 The tables below that give steps, offsets and energies were measured on the bottom-plate banks of commit 6696042 unless they name another run. The figures of the present slice are in ``design_notes.rst``.

@@ -28,9 +28,9 @@ def main():
     parameters = json.loads((options.run / "model_parameters.json").read_text())
     vdd = parameters["supply"]
     time, trace = bench.read_record(options.run)
-    voltage, swept = bench.read_table(options.run / "read_cell.txt", 2)
-    cell = CurrentTable(voltage, swept[:, 0], np.zeros_like(voltage))
-    leakage = CurrentTable.constant(swept[0, 1] / (bench.ROWS - 1), 0.0)
+    voltage, currents = bench.swept(options.run / "read_cell.txt", 2, vdd)
+    cell = CurrentTable(voltage, currents[:, 0], np.zeros_like(voltage))
+    leakage = CurrentTable.constant(currents[0, 1] / (bench.ROWS - 1), 0.0)
     bitline = parameters["bitline_capacitance"]["fixed"] + bench.ROWS * parameters["bitline_capacitance"]["per_cell"]
 
     edge = bench.crossing(time, trace["clk"], vdd / 2, +1, bench.FIRST_EDGE - bench.PERIOD / 4, "CLK")

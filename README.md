@@ -72,7 +72,7 @@ Four limits are missed on the drawn slice and stand in `signoff/pending` with th
 
 The project is signed off by the `signoff` command installed on the build machine (read `signoff help`). The project needs it: CI runs `signoff run` on every configuration in `signoff/`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every unmet row with its best figure and every part of the specification that is not built yet.
 
-Also needed on the machine: ngspice 45 with the XSPICE code models and the Icarus shim (`ivlng`), Icarus Verilog 13, the sky130A PDK under `$PDK_ROOT`, GNU make and Python 3.11 with the packages in `requirements.txt` (gdstk draws the layout). `signoff` runs Magic, netgen and KLayout for the drawn slice.
+Also needed on the machine: ngspice 45 with the XSPICE code models and the Icarus shim (`ivlng`), Icarus Verilog 13, the sky130A PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with its sky130hd platform (OpenROAD, and Yosys with `read_slang`), GNU make and Python 3.11 with the packages in `requirements.txt` (gdstk draws the layout, cocotb drives the controller's testbench). `signoff` runs Magic, netgen and KLayout for the drawn slice.
 
 ## Getting started
 
@@ -113,7 +113,7 @@ A, CS, WE and D must be valid from the falling edge of CLK until 0.2 ns after th
 | `benches/` | ngspice decks, the co-simulation wrappers and host, the post-processing, the offset search |
 | `layout/` | the gdstk script of the column slice and its plot |
 | `signoff/` | the macro's configuration with the copied limits, the drawn slice's, the crossings' and the pending list |
-| `tests/` | pytest tests, with their inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | design notes, the layout notes, the design review table, the failure notes and plot scripts |
-
-Not built yet (see `signoff/pending`): the yield model, the cocotb bench and reset test of the controller, its OpenROAD flow and the datasheet.
+| `model/` | the yield model (bitline differential, failure integral) and the trimmed column's decision model |
+| `flow/` | the controller's configuration and constraints for the stock OpenROAD flow, and the script that runs and times it |
+| `tests/` | pytest tests, the controller's cocotb testbench and reset test in `tests/controller/`, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
+| `doc/` | the datasheet, design notes, the layout and model notes, the design review table, the failure notes and plot scripts |
