@@ -58,13 +58,15 @@ offset300: cosim layout build/requirements.done
 	done
 
 # DATASHEET FIGURES
-# RUN is the folder of a whole sign-off run of the main configuration, MODEL a sample folder of its model bench.
+# RUN is the folder of a whole sign-off run of the main configuration, MODEL and MODEL_READ sample folders of its model bench.
 RUN ?= build/signoff/kimtrimsram
 MODEL ?= $(RUN)/spec/model/ss_cold_sample_1
+MODEL_READ ?= $(RUN)/spec/model/fs_cold_sample_1
 figures: build/requirements.done
 	$(PYTHON) doc/plots/offset_histogram.py $(RUN)/spec/values.csv --out doc/offset_histogram.png
+	$(PYTHON) doc/plots/read_waves.py $(RUN)/spec/march/fs_cold --vdd 1.62 --out doc/read_fs_cold.png
 	$(PYTHON) doc/plots/failure_vs_time.py $(MODEL)/model_parameters.json --out doc/failure_vs_time.png
-	$(PYTHON) doc/plots/model_read.py $(MODEL) --out doc/model_read.png
+	$(PYTHON) doc/plots/model_read.py $(MODEL_READ) --out doc/model_read.png
 	$(PYTHON) layout/plot_layout.py
 
 clean:

@@ -246,8 +246,8 @@ def column_deck(header, netlist, folder, pins):
     """One column read through the timing block and the row decoder, with the other fifteen slices as
     their measured pin loads and the read row loaded by fifteen more cells.
 
-    The same process first holds BL, BLB and the read wordline from sources through 1 ohm and sweeps
-    the wordline, so the read cell's own current is measured on the draw that the read then uses.
+    The same process then holds BL, BLB and the read wordline from sources through 1 ohm and ramps
+    the wordline, so the read cell's own current is measured on the draw that the read used.
     """
     wordlines = " ".join(f"wl{row}" for row in range(ROWS))
     address = [(READ_ROW >> bit) & 1 for bit in range(4)]

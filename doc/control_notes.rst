@@ -107,7 +107,7 @@ SAE delay
 Two chains of ``timing_sae_stage`` instances set the read. Each stage is an inverter pair of 0.42/0.84 um devices whose channel length sets its delay. At L = 0.35 um a stage adds about 0.17 ns at tt, 0.25 ns at ss_cold and 0.13 ns at ff_hot (at 0.25 um about 0.1 ns at tt, at 0.5 um about 0.3 ns).
 
 - ``timing_sae_chain`` sets how long the wordline stays on. It holds one stage at L = 0.35 um and one at 0.2 um. The first cut had five long stages, which gave about 1 V of bitline swing (``failures.rst``).
-- ``timing_sae_hold`` holds SAE for two long stages after the wordline has been ended, so that the wordline is below 0.45 V 0.15 ns (ff_hot) to 0.31 ns (ss_cold) before SAE reaches 65% of VDDP (march runs of commit 6696042).
+- ``timing_sae_hold`` holds SAE for one stage at L = 0.35 um and one at 0.2 um after the wordline has been ended. It had two long stages until the extracted slice missed the 4 ns access at ss_cold, and the shorter second stage with the wider SAE driver took the access there from 4.14 to 3.84 ns (``design_notes.rst``).
 
 Both chains together must stay shorter than the 5 ns low phase.
 
@@ -139,8 +139,8 @@ Sizes
      - 1 / 2
      - 16 equalizer gates and wire
    * - ``xsae``
-     - 6 / 12
-     - 16 isolation pairs, tails and decision gates, about 400 fF
+     - 8 / 20
+     - 16 slices of 28 fF each (model bench's pin charge), the wide PMOS for a fast close of the isolation
    * - ``xqen``
      - 2 / 4
      - 16 Q latches and wire
@@ -314,6 +314,8 @@ Results
      - 4.99
      - 4.95
      - 4.98
+
+The table above is from before the SAE retiming. With the hold's shorter second stage and the wider driver (commit b239e53, one ``signoff sim`` run a corner of the timing bench on its working tree), SAE rises 0.98 ns (tt), 1.41 ns (ss_cold) and 0.79 ns (ff_hot) after the clock edge in a read, 0.29, 0.45 and 0.22 ns after WLEN falls, with no capture error. fs_cold and sf_hot were not rerun on this bench. The crossings configuration holds ``sae_after_wlen_ns`` at its corners in every CI run.
 
 At every corner ``capture_errors`` is 0 and ``glitch_v``, the highest level reached by any line that must stay low through a cycle (``cclk`` after READY included), is at most 0.05 V. WLEN reaches the 0.5 ns budget with 0.04 ns to spare at ss_cold. The sf_cold and fs_hot runs came before the ``cclk`` check was added to the bench. Other blocks in the checkout changed between runs, which moved ``sae`` at tt by 0.01 ns.
 

@@ -3,7 +3,7 @@ Design notes
 
 These notes cover the macro as a whole: how the blocks work together, what the budgets of the plan came to in simulation, and how the whole-macro benches are built. The blocks themselves are described in ``array_notes.rst`` (cell, array, row decoder, wordline clamps), ``sense_notes.rst`` (precharge, VLSA, trim banks, write driver, column slice) and ``control_notes.rst`` (timing, power switch, output gates). Failures met at the top level are in ``failures.rst``.
 
-Every figure here is from the schematics, with junction areas and estimated wire loads, simulated by ``signoff sim`` on 2026-12-24 with the bench and corner named beside it. None is from an extracted layout or from the model.
+Figures here are from the schematics, with junction areas and estimated wire loads, simulated by ``signoff sim`` with the bench and corner named beside them, unless they name the extracted slice or a CI run with it. The yield model's figures are in ``model_notes.rst``.
 
 Operation as built
 ------------------
@@ -67,7 +67,7 @@ Every word read back at every corner. The read energy is held only at tt, and it
 
 .. figure:: read_fs_cold.png
 
-   First read of word 0 in the march run at fs_cold of the clean-clone ``.ci/run`` of commit b239e53 (extracted slice in every column), column 0. The grey line is the sense onset, where SAE leaves 10% of VDDP and the differential is 122.6 mV. The wordline is below the cells' threshold before SAE rises, and SAE's edge lifts both bitlines and sense nodes by 0.1 to 0.15 V through the isolation gates. SNB, the loser, falls to ground and SN dips and is restored. Drawn by ``doc/plots/read_waves.py build/signoff/kimtrimsram/spec/march/fs_cold --vdd 1.62 --out doc/read_fs_cold.png`` (matplotlib) from the run folder that ``signoff run signoff/kimtrimsram.toml`` leaves.
+   First read of word 0 in the march run at fs_cold of the clean-clone ``.ci/run`` of commit 96dd0f7 (extracted slice in every column), column 0. The grey line is the sense onset, where SAE leaves 10% of VDDP and the differential is 122.6 mV. The wordline is below the cells' threshold before SAE rises, and SAE's edge lifts both bitlines and sense nodes by 0.1 to 0.15 V through the isolation gates. SNB, the loser, falls to ground and SN dips and is restored. Drawn by ``doc/plots/read_waves.py build/signoff/kimtrimsram/spec/march/fs_cold --vdd 1.62 --out doc/read_fs_cold.png`` (matplotlib) from the run folder that ``signoff run signoff/kimtrimsram.toml`` leaves.
 
 The bitline is lighter than the plan assumed (11 fF of cells and wire against 30 fF) and the cell's read current larger (79 uA at ss_cold against 30 uA), so the differential grows about three times faster than planned. The wordline time was set with the second stage of ``timing_sae_chain`` (``control_notes.rst``): two long stages gave 293 mV at ss_cold and 8.2 pJ at tt, a short stage at L = 0.15 um gave 81 mV at ss_cold, and 0.2 um gives the figures above. The read energy is dominated by the sense amplifiers. An idle cycle costs 0.7 to 0.8 pJ, a calibration cycle about 7 pJ and a write about 7.5 pJ (first-circuit runs, not repeated).
 
@@ -159,7 +159,7 @@ Single runs at tt with three macro runs and two block-bench jobs on the machine 
 
 The figures of ``base_march_tt`` agree to four digits with those of the 640 ns run ``m4_tt`` made before the cut, so the cut tail held nothing that a row reads.
 
-With the extracted slice in every column a macro run holds 4.0 GB. Five march runs at once on the extracted top-plate slice (runs ``t_march_*``, before the half unit lost its MIMs) took 821 to 852 s of CPU and 14.2 to 14.7 minutes each, with a peak of 4.00 GB each. With five macro runs and the crossings' block benches (up to 2.5 GB for the 16-slice timing bench) on the machine at once, the kernel killed the macro runs of a full sign-off (run ``dry_main``), so ``.ci/run`` now runs the main configuration alone and the others after it on every core. The clean-clone ``.ci/run`` of commit 8e4f0d3 took 65.8 minutes on 8 cores: the main configuration's benches 53.7 minutes and its planted fault 4.1, the crossings 7.8 and the drawn slice's configuration under a minute. The march and wake runs at five corners at once are the longest items, and the 150 offset samples follow them on the same five slots.
+With the extracted slice in every column a macro run holds 4.0 GB. Five march runs at once on the extracted top-plate slice (runs ``t_march_*``, before the half unit lost its MIMs) took 821 to 852 s of CPU and 14.2 to 14.7 minutes each, with a peak of 4.00 GB each. With five macro runs and the crossings' block benches (up to 2.5 GB for the 16-slice timing bench) on the machine at once, the kernel killed the macro runs of a full sign-off (run ``dry_main``), so ``.ci/run`` now runs the main configuration alone and the others after it on every core. The clean-clone ``.ci/run`` of commit 8e4f0d3 took 65.8 minutes on 8 cores: the main configuration's benches 53.7 minutes and its planted fault 4.1, the crossings 7.8 and the drawn slice's configuration under a minute. The march and wake runs at five corners at once are the longest items, and the 150 offset samples follow them on the same five slots. With the yield model, the controller's benches and flow and a third planted fault, the clean-clone ``.ci/run`` of commit 96dd0f7 took 73 minutes: the main configuration's benches 53.5 minutes (the model bench about 2.5 minutes a sample for 10 samples, the flow about 2 minutes), its planted faults 12.1 (the clamp fault reruns the model bench at every corner), the crossings 7.3 and the drawn slice under a minute.
 
 .. list-table:: march on the extracted slice, five corners at once (runs ``t_march_*``)
    :header-rows: 1

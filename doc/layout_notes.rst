@@ -94,5 +94,5 @@ On the schematic the same bench gives 1.51 ns at ss_cold. Every gate of the deci
 Open items
 ----------
 
-- The slice is far wider than a bitcell column, and its wiring costs read energy and access time in the macro (``design_notes.rst``). A drawing pitched to the column, with the logic gates that SAE and the sense inverters drive placed together, is the next step.
+- The slice is far wider than a bitcell column, and its wiring costs read energy in the macro and cost access time until the SAE timing was shortened (``design_notes.rst``). A drawing pitched to the column, with the logic gates that SAE and the sense inverters drive placed together, is the next step.
 - The decision couples into the bitlines through the drawn wiring, which the bitline disturbance row sees. The largest term is BL to the output of the SN sense inverter (1.0 fF), whose metal 3 line runs 0.75 um from BL's, against 0.26 fF on the BLB side. Moving that line 4.5 um away cut the term to 0.3 fF, but the tracks of the latch row were then assigned differently and SAE coupled 1.69 fF into SN against 0.98 fF into SNB, so the untrimmed offsets moved by about -20 mV and the trimmed offset reached 25 mV in a crossing run. The move was taken back. Such a change needs the latch row's tracks fixed by hand, as the bank row's are.

@@ -26,43 +26,41 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices (nfet
 
 ## Results
 
-The table below is `build/signoff/kimtrimsram/spec/table.md` of one `.ci/run` on a clean clone of commit 8e4f0d3 on 2026-12-25, copied unchanged. The column slice is the extraction of its drawn layout (capacitance only) in all 16 columns of march, wake and standby and in the offset bench, and every other block is its schematic, which is why signoff labels the status "on the schematic". The bitline differential is taken where SAE leaves 10% of VDDP. The model rows are not measured, because the yield model is not built.
+The table below is `build/signoff/kimtrimsram/spec/table.md` of one `.ci/run` on a clean clone of commit 96dd0f7 on 2026-12-25, copied unchanged. The column slice is the extraction of its drawn layout (capacitance only) in all 16 columns of march, wake and standby, in the offset bench and in the model bench, and every other block is its schematic, which is why signoff labels the status "on the schematic". The model rows come from the yield model, which takes its figures from block simulations at the same corner and sample. The datasheet (`doc/datasheet.md`) marks each figure as extracted, model, RTL or routed.
 
-In that run the wake bench ended 0.1 ns before its host at ss_cold, so the wake rows show as not measured. With the deck ending at 530 ns (commit ca98e70) the same corner gives no wrong bit, 10.93 cycles from release to the first correct read, code 8 in every column and 0.39 mV of VDDP at release (`signoff sim signoff/kimtrimsram.toml wake --corner ss_cold`), and the other four corners of the CI run give 9.72 to 9.85 cycles and no wrong bit.
-
-Four limits are missed on the drawn slice and stand in `signoff/pending` with their attempts: read access at ss_cold (4.14 ns against 4), read energy at tt (10.85 pJ against 10), the bitline disturbance (46 to 66 mV against 20) and the trim range at fs_cold (3 of 150 samples short). On the schematic with estimated wire loads all four were met (commit 163e211). The run took 65.8 minutes on 8 cores, over the 30 minutes that CI aims at (`ci_time`).
+Three limits are missed on the drawn slice and stand in `signoff/pending` with their attempts: the read energy at tt (10.94 pJ against 10), the trim range at fs_cold (3 of 150 samples short) and the project's bitline disturbance row (45 to 65 mV against 20). All three were met on the schematic with estimated wire loads (commit 163e211). The read access at ss_cold, missed in the previous run, is 3.84 ns after the SAE timing was shortened. The run took 73 minutes on 8 cores, over the 30 minutes that CI aims at (`ci_time`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | bits of the written pattern not read back (a bit never read counts as wrong), typical corner | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | bits of the written pattern not read back (a bit never read counts as wrong) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| bits of the pattern written before power-down not read back after wake-up | at most 0 |  | bits |  |  |  | not measured |
-| read access, clock edge to valid data | at most 4 | 4.1383 | ns | ss_cold | 2.1379 | 4.1383 | missed on the schematic |
-| bitline differential at SAE, smallest over the reads | at least 60 | 99.167 | mV | ss_cold | 99.167 | 172.04 | met on the schematic |
-| energy per 16-bit read | at most 10 | 10.848 | pJ | tt | 10.848 | 10.848 | missed on the schematic |
-| \|offset\| after trim, 30 fixed-seed mismatch samples | at most 4 | 3.702 | mV | sf_hot sample 29 | 0.062 | 3.702 | met on the schematic |
-| \|offset\| after trim, stretch goal | at most 2 | 3.702 | mV | sf_hot sample 29 | 0.062 | 3.702 | missed on the schematic (stretch) |
-| \|offset\| before trim, reported | no limit | 1.812 | mV | tt sample 1 | 0.188 | 12.562 | measured on the schematic (stretch) |
-| trim range left beyond each sample's untrimmed offset | at least 0 | -4.884 | mV | fs_cold sample 7 | -4.884 | 29.167 | missed on the schematic |
-| power-down release to first correct read, calibration included | at most 20 |  | cycles |  |  |  | not measured |
-| supply current in power-down, array included | at most 2 | 0.033099 | uA | ff_hot | 0.033099 | 0.033099 | met on the schematic |
-| failure probability per word read, SAE timed for a 4 ns read (model) | at most 1e-06 |  |  |  |  |  | not measured |
-| failure probability per word read with 64 cells per bitline (model) | at most 1e-06 |  |  |  |  |  | not measured (stretch) |
-| model differential at SAE against the transistors | at most 10 |  | % |  |  |  | not measured |
-| sense amplifier input noise, an estimate from .noise | no limit |  | uV |  |  |  | not measured (stretch) |
-| failed or unrun tests of the self-checking controller bench | at most 0 |  |  |  |  |  | not measured |
-| controller outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| violations left after detailed routing of the controller | at most 0 |  |  |  |  |  | not measured |
-| worst setup or hold slack at the slow Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst setup or hold slack at the fast Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| bits of the pattern written before power-down not read back after wake-up | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| read access, clock edge to valid data | at most 4 | 3.8385 | ns | ss_cold | 1.9648 | 3.8385 | met on the schematic |
+| bitline differential at SAE, smallest over the reads | at least 60 | 105.91 | mV | ss_cold | 105.91 | 198.69 | met on the schematic |
+| energy per 16-bit read | at most 10 | 10.941 | pJ | tt | 10.941 | 10.941 | missed on the schematic |
+| \|offset\| after trim, 30 fixed-seed mismatch samples | at most 4 | 3.729 | mV | sf_hot sample 29 | 0.062 | 3.729 | met on the schematic |
+| \|offset\| after trim, stretch goal | at most 2 | 3.729 | mV | sf_hot sample 29 | 0.062 | 3.729 | missed on the schematic (stretch) |
+| \|offset\| before trim, reported | no limit | 1.688 | mV | tt sample 1 | 0.188 | 12.688 | measured on the schematic (stretch) |
+| trim range left beyond each sample's untrimmed offset | at least 0 | -4.731 | mV | fs_cold sample 7 | -4.731 | 29.461 | missed on the schematic |
+| power-down release to first correct read, calibration included | at most 20 | 10.894 | cycles | ss_cold | 9.7107 | 10.894 | met on the schematic |
+| supply current in power-down, array included | at most 2 | 0.033094 | uA | ff_hot | 0.033094 | 0.033094 | met on the schematic |
+| failure probability per word read, SAE timed for a 4 ns read (model) | at most 1e-06 | 1.139e-130 |  | tt sample 1 | 1.171e-193 | 1.413e-51 | met on the schematic |
+| failure probability per word read with 64 cells per bitline (model) | at most 1e-06 | 2.3e-130 |  | tt sample 1 | 2.724e-193 | 2.75e-51 | met on the schematic (stretch) |
+| model differential at SAE against the transistors | at most 10 | 5.176 | % | ss_cold sample 1 | 0.513 | 5.176 | met on the schematic |
+| sense amplifier input noise, an estimate from .noise | no limit | 393.06 | uV | tt sample 1 | 346.53 | 431.55 | measured on the schematic (stretch) |
+| failed or unrun tests of the self-checking controller bench | at most 0 | 0 |  | tt | 0 | 0 | met |
+| controller outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| violations left after detailed routing of the controller | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup or hold slack at the slow Liberty corner, 5% derate | at least 0 | 0.5701 | ns | tt | 0.5701 | 0.5701 | met |
+| worst setup or hold slack at the fast Liberty corner, 5% derate | at least 0 | 0.1718 | ns | tt | 0.1718 | 0.1718 | met |
 | largest difference between the columns' trim codes after wake-up, march | at most 1 | 0 | codes | tt | 0 | 0 | met on the schematic |
 | lowest trim code after wake-up, march | at least 1 | 8 | codes | tt | 8 | 8 | met on the schematic |
 | highest trim code after wake-up, march | at most 14 | 8 | codes | tt | 8 | 8 | met on the schematic |
-| largest difference between the columns' trim codes after a cold wake-up | at most 1 |  | codes |  |  |  | not measured |
-| lowest trim code after a cold wake-up | at least 1 |  | codes |  |  |  | not measured |
-| highest trim code after a cold wake-up | at most 14 |  | codes |  |  |  | not measured |
-| largest loss of BL - BLB against the data from the wordline's fall below 0.45 V until SAE falls or the precharge starts | at most 20 | 65.837 | mV | sf_hot | 46.249 | 65.837 | missed on the schematic |
-| VDDP when PD is released after the power-down | at most 0.1 |  | V |  |  |  | not measured |
+| largest difference between the columns' trim codes after a cold wake-up | at most 1 | 0 | codes | tt | 0 | 0 | met on the schematic |
+| lowest trim code after a cold wake-up | at least 1 | 8 | codes | tt | 8 | 8 | met on the schematic |
+| highest trim code after a cold wake-up | at most 14 | 8 | codes | tt | 8 | 8 | met on the schematic |
+| largest loss of BL - BLB against the data from the wordline's fall below 0.45 V until SAE falls or the precharge starts | at most 20 | 65.396 | mV | sf_hot | 44.682 | 65.396 | missed on the schematic |
+| VDDP when PD is released after the power-down | at most 0.1 | 0.0005094 | V | sf_hot | 0.00029372 | 0.0005094 | met on the schematic |
 | bitcell flipped by a read with both bitlines held at VDD, 30 fixed-seed mismatch samples | at most 0 | 0 |  | fs_cold sample 1 | 0 | 0 | met on the schematic |
 | bitcell not written by the stand-in write stack on 30 fF bitlines, 30 fixed-seed mismatch samples | at most 0 | 0 |  | fs_cold sample 1 | 0 | 0 | met on the schematic |
 | bitline level at which the cell flips as bl is ramped down with the wordline on, reported | no limit | 455.81 | mV | fs_cold sample 1 | 414.45 | 750.21 | measured on the schematic (stretch) |
@@ -86,7 +84,16 @@ Pass the tests:
 
     make test
 
-Each command builds what it needs (the co-simulation images under `build/cosim`, the slice's GDS under `build/layout` and the Python packages). `make signoff` runs the main configuration, which took about 58 minutes on 8 cores in CI.
+Each command builds what it needs (the co-simulation images under `build/cosim`, the slice's GDS under `build/layout` and the Python packages). `make signoff` runs the main configuration, which took about 66 minutes on 8 cores in CI, 12 of them for the planted faults.
+
+Single benches run at one corner while working, for example the yield model, the controller's testbench, its reset test and its flow:
+
+    signoff sim signoff/kimtrimsram.toml model --corner ss_cold
+    signoff sim signoff/kimtrimsram.toml controller --corner tt
+    signoff sim signoff/kimtrimsram.toml reset --corner tt
+    signoff sim signoff/kimtrimsram.toml flow --corner tt
+
+`make figures` draws the datasheet's curves from the folder of a whole sign-off run (`RUN=build/signoff/kimtrimsram` by default), and `make offset300` runs the 300-sample offset record at each corner, which CI does not run. The datasheet is `doc/datasheet.md`.
 
 ## Ports
 
