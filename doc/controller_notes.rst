@@ -47,7 +47,7 @@ Flow
 
 ``flow/run.py`` (bench ``flow``) runs the stock OpenROAD flow on sky130hd with ``flow/config.mk`` and ``flow/constraint.sdc``, every output under ``build/flow``, and then times the routed design in one OpenSTA session a corner with that corner's Liberty and extracted parasitics and a 5% derate. The flow repairs both corners (``CORNERS = slow fast``). The slow corner is ``ss_n40C_1v60``, which is slower at 1.60 V than the hot ss library and nearest to the macro's ss_cold, and the fast corner is ``ff_n40C_1v95``. Left to itself, ``buffer_ports`` chose a delay buffer that added 0.9 ns to CAL_HALF, so the flow names ``buf_2``.
 
-The trim codes, CAL, CAL_HALF, SETTLED and READY are launched at the falling edge and must settle by the next rising edge less the precharge restore time at ss_cold, because in calibration the sense nodes are restored only while CLK is low. The restore bench (``benches/restore.sp``) switches the weight-8 and weight-4 lines of the SAR's first step during precharge and measures the time until SN - SNB is back within 0.25 mV. At ss_cold it is 1.43 ns on the extracted slice (``signoff sim signoff/kimtrimsram.toml restore --corner ss_cold`` on the working tree of commit b239e53, with a kick of 8.2 mV), which the SDC rounds up to 1.45 ns. No row uses the restore bench, so ``signoff run`` does not run it. The decision inputs are taken as valid from 2.0 ns after the rising edge, and PGOOD's release is bounded to one period, as only the synchroniser's first stage moves until the state machine runs two falling edges later.
+The trim codes, CAL, CAL_HALF, SETTLED and READY are launched at the falling edge and must settle by the next rising edge less the precharge restore time at ss_cold, because in calibration the sense nodes are restored only while CLK is low. The restore bench (``benches/restore.sp``) switches the weight-8 and weight-4 lines of the SAR's first step during precharge and measures the time until SN - SNB is back within 0.25 mV. At ss_cold it is 1.43 ns on the extracted slice (``signoff sim signoff/kimtrimsram.toml restore --corner ss_cold`` on the working tree that became commit b239e53, with a kick of 8.2 mV), which the SDC rounds up to 1.45 ns. No row uses the restore bench, so ``signoff run`` does not run it. The decision inputs are taken as valid from 2.0 ns after the rising edge, and PGOOD's release is bounded to one period, as only the synchroniser's first stage moves until the state machine runs two falling edges later.
 
 .. list-table:: flow bench, clean-clone ``.ci/run`` of commit 96dd0f7 (the same figures as that of b239e53)
    :header-rows: 1
