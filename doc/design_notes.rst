@@ -14,7 +14,7 @@ The macro follows the plan with these differences:
 - CS is ANDed with READY and with the inverse of CAL ahead of its latch, so an access counts only if READY was high before the edge and never during calibration.
 - The controller acts on the falling edge. Trim codes, CAL and CALH change while CLK is low and settle during precharge, and the controller reads the decision taps at the same falling edge.
 - The controller's clock is CLK gated by its own READY, which changes only while CLK is low, so the controller draws no clock energy after calibration.
-- The wordline is ended in a read two delay stages before SAE rises, so it is below the cells' threshold before SAE closes the isolation devices. SAE rises about 1.06 ns after the clock edge at tt (timing bench).
+- The wordline is ended in a read two delay stages before SAE rises, so it is below the cells' threshold before SAE closes the isolation devices. SAE rises about 0.98 ns after the clock edge at tt (timing bench).
 - SAE drives only the isolation devices and a local delay in each VLSA, and the tail follows that delay. The latch decides on its own nodes, and the bitlines keep what the cells developed (``failures.rst``).
 - The sense nodes carry no fixed MIM. The trim bank is most of each node, and the latch pair and tail were cut to meet the read energy (see ``sense_notes.rst``).
 - PD must be high while VDD ramps. The power-good detector also waits for VDD itself (between 0.76 V at ff_hot and 1.36 V at ss_cold on a 10 us ramp, benches/power_up.sp), but a wake-up during the ramp would calibrate at that VDD.
@@ -67,7 +67,7 @@ Every word read back at every corner. The read energy is held only at tt, and it
 
 .. figure:: read_fs_cold.png
 
-   First read of word 0 in the march run at fs_cold of the clean-clone ``.ci/run`` of commit 96dd0f7 (extracted slice in every column), column 0. The grey line is the sense onset, where SAE leaves 10% of VDDP and the differential is 122.6 mV. The wordline is below the cells' threshold before SAE rises, and SAE's edge lifts both bitlines and sense nodes by 0.1 to 0.15 V through the isolation gates. SNB, the loser, falls to ground and SN dips and is restored. Drawn by ``doc/plots/read_waves.py build/signoff/kimtrimsram/spec/march/fs_cold --vdd 1.62 --out doc/read_fs_cold.png`` (matplotlib) from the run folder that ``signoff run signoff/kimtrimsram.toml`` leaves.
+   First read of word 0 in the march run at fs_cold of the clean-clone ``.ci/run`` of commit 96dd0f7 (extracted slice in every column), column 0. The grey line is the sense onset, where SAE leaves 10% of VDDP and the differential is 122.6 mV. The wordline falls below the cells' threshold (0.45 V) about 20 ps after the onset and 0.1 ns before SAE's 50% crossing, and SAE's edge lifts both bitlines and sense nodes by 0.1 to 0.15 V through the isolation gates. SNB, the loser, falls to ground and SN dips and is restored. Drawn by ``doc/plots/read_waves.py build/signoff/kimtrimsram/spec/march/fs_cold --vdd 1.62 --out doc/read_fs_cold.png`` (matplotlib) from the run folder that ``signoff run signoff/kimtrimsram.toml`` leaves.
 
 The bitline is lighter than the plan assumed (11 fF of cells and wire against 30 fF) and the cell's read current larger (79 uA at ss_cold against 30 uA), so the differential grows about three times faster than planned. The wordline time was set with the second stage of ``timing_sae_chain`` (``control_notes.rst``): two long stages gave 293 mV at ss_cold and 8.2 pJ at tt, a short stage at L = 0.15 um gave 81 mV at ss_cold, and 0.2 um gives the figures above. The read energy is dominated by the sense amplifiers. An idle cycle costs 0.7 to 0.8 pJ, a calibration cycle about 7 pJ and a write about 7.5 pJ (first-circuit runs, not repeated).
 
@@ -236,7 +236,7 @@ With the extracted slice the read at ss_cold missed the 4 ns access by 0.14 ns. 
      - 47.4
      - 8.51
 
-The shorter chain ended the wordline so early that one read reached SAE with its differential still of the wrong sign, so it was dropped (``failures.rst``). The hold stage and the wider driver together are in the design. In the timing bench at ss_cold SAE still rises 0.45 ns after WLEN falls (``sae_after_wlen_ns``, 0.56 ns before).
+The shorter chain ended the wordline so early that one read reached SAE with its differential still of the wrong sign, so it was dropped (``failures.rst``). The hold stage and the wider driver together are in the design. In the timing bench at ss_cold SAE still rises 0.45 ns after WLEN falls (``sae_after_wlen_ns``, 0.56 ns before). In the march of the clean-clone CI of commit 96dd0f7 the read wordline is below 0.45 V 48 (ff_hot) to 142 ps (ss_cold) before SAE's 50% crossing, so it is off before the isolation closes, but SAE now leaves 10% of VDDP up to 40 ps before the wordline reaches 0.45 V (at ss_cold up to 5 ps after it). ``bl_diff_mv`` is still taken at that 10% crossing, so it leaves out the little that the cell adds in those picoseconds.
 
 The same timing costs read energy at tt, 10.94 pJ against 10.85 pJ (``var_both``, march at tt), because the wider driver switches more of its own capacitance. The read energy stays missed. The sense node is 75 fF with the isolation open (model bench, tt), and the losing node swings fully in each of the 16 columns, which alone is about 3.9 pJ a read. SAE carries 28 fF a column, 13.6 fF of it the slice's drawn wire. Neither moves without a compact drawing of the slice, which is the next attempt.
 

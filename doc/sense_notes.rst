@@ -194,7 +194,7 @@ The cuts, each measured in this bench at tt with the nominal offset bench beside
 Offset bench
 ------------
 
-``benches/offset.py`` is a command bench. The slice sits on its column of 16 cells, every cell storing 0 and every wordline held low through 1 kOhm as its driver holds it. ``q`` carries 6 fF and ``dec`` 10 fF, and every control comes through 500 Ohm with 100 to 150 ps edges. SAE fires 1.06 ns after the rising edge, the timing bench's ``sae_cal_ns`` at tt. In calibration the precharge is off while CLK is high and the equalizer stays on, as the timing block drives them, and no source touches a bitline. Each run has two processes that include the same header and netlist in the same order, so they draw the same mismatch.
+``benches/offset.py`` is a command bench. The slice sits on its column of 16 cells, every cell storing 0 and every wordline held low through 1 kOhm as its driver holds it. ``q`` carries 6 fF and ``dec`` 10 fF, and every control comes through 500 Ohm with 100 to 150 ps edges. SAE fires 0.98 ns after the rising edge, the timing bench's ``sae_cal_ns`` at tt. In calibration the precharge is off while CLK is high and the equalizer stays on, as the timing block drives them, and no source touches a bitline. Each run has two processes that include the same header and netlist in the same order, so they draw the same mismatch.
 
 - The calibration process co-simulates the controller RTL (``benches/offset_cosim.sv`` around ``kimtrimsram_ctrl`` with one column) through ``d_cosim`` and Icarus in one transient of 14 cycles, with 2 ns of clock-to-output delay in the wrapper. The bench gates PCB, EQB and SAE with the controller's CAL, as the timing block does, and records CAL, CALH, the code and ``dec`` in every cycle.
 - The search process keeps ngspice open in pipe mode and alters PWL sources between short transients. It first replays the calibration from PWL sources with its bitline sources cut off, then compares eleven instance parameters that carry the mismatch draw (among them the first and last device of the deck) with those of the calibration process, and stops with an error if any differs. In the search the bitline sources set the differential through 1 kOhm and let go of the bitlines 0.2 ns before SAE, so the isolation devices close on a floating pair as in a read. It prints how many of the four decisions came out the same (``decisions_agree``). A decision within numerical noise of its threshold can differ between the processes, which happened in one of 50 samples (ss_cold) with the previous sizes.

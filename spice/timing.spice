@@ -40,12 +40,12 @@ xeqb eqb_n eqb vddp vss timing_inv wn=1 wp=2 $ 16 equalizer gates and 12 fF of w
 * SAE CHAIN
 xsae_chain ck ck_late vddp vss timing_sae_chain
 xsae_n ck ck_late sense sae_n vddp vss timing_nand3 wn=1.26 wp=0.84 $ CLK ends the read directly, not through the chain
-* SAE waits for the wordline to fall below the cells' threshold, so that no cell acts on a bitline after
-* the isolation has closed and the differential is all in the bitlines when the sense amplifier starts.
+* SAE waits for the wordline to fall, so that it is below the cells' threshold before the isolation closes
+* and no cell acts on a bitline that no longer carries its sense node.
 xsae_hold sae_n sae_nd vddp vss timing_sae_hold
 xsae_1 sae_nd sae_1 vddp vss timing_inv wn=1.26 wp=2.52 $ taper to the SAE driver, also drives qen_n
 xsae_2 sae_1 sae_2 vddp vss timing_inv wn=4 wp=8 $ taper to the SAE driver
-xsae sae_2 sae vddp vss timing_inv wn=8 wp=20 $ 16 slices of 28 fF each; the wide PMOS closes the isolation 0.14 ns sooner at ss_cold
+xsae sae_2 sae vddp vss timing_inv wn=8 wp=20 $ 16 slices of 28 fF each; the wide PMOS took 0.17 ns off the read at ss_cold
 
 * Q LATCH ENABLE
 xqen_n sae_1 read qen_n vddp vss timing_nand2 wn=0.84 wp=0.84 $ reads only, matched to the SAE taper
@@ -102,7 +102,7 @@ xstage1 mid1 out vddp vss timing_sae_stage l=0.2
 .ends timing_sae_chain
 .subckt timing_sae_hold in out vddp vss
 xstage0 in mid1 vddp vss timing_sae_stage l=0.35
-xstage1 mid1 out vddp vss timing_sae_stage l=0.2 $ short stage, the wordline is below 0.45 V before SAE leaves 10% at every corner
+xstage1 mid1 out vddp vss timing_sae_stage l=0.2 $ short stage; the wordline is below 0.45 V 48 to 142 ps before SAE's 50% crossing
 .ends timing_sae_hold
 .subckt timing_sae_stage in out vddp vss params: l=0.35
 xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={l} ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ channel length sets the stage delay

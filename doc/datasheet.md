@@ -70,7 +70,7 @@ Three limits are missed with the drawn slice and stand in `signoff/pending` with
 
 ![|offset| before and after trim](offset_histogram.png)
 
-The first read of word 0 at fs_cold in the march bench of that run, column 0. The grey line is the sense onset, where SAE leaves 10% of VDDP, and the differential there is 122.6 mV. The wordline is below the cells' threshold before SAE rises, SNB (the loser) falls to ground and SN dips and is restored. Drawn by `python3 doc/plots/read_waves.py build/signoff/kimtrimsram/spec/march/fs_cold --vdd 1.62 --out doc/read_fs_cold.png`.
+The first read of word 0 at fs_cold in the march bench of that run, column 0. The grey line is the sense onset, where SAE leaves 10% of VDDP, and the differential there is 122.6 mV. The wordline falls below the cells' threshold about 20 ps after the onset and 0.1 ns before SAE's 50% crossing, SNB (the loser) falls to ground and SN dips and is restored. Drawn by `python3 doc/plots/read_waves.py build/signoff/kimtrimsram/spec/march/fs_cold --vdd 1.62 --out doc/read_fs_cold.png`.
 
 ![Bitlines and sense nodes around one read at fs_cold](read_fs_cold.png)
 
