@@ -117,20 +117,22 @@ def isolation_devices(netlist):
     return found
 
 
+def wire_estimate(file, name, node):
+    """The value in F of a wire estimate capacitor 'name node vss NNf' in a file of spice/."""
+    match = re.search(rf"(?m)^{name}\s+{node}\s+vss\s+([0-9.]+)f", (ROOT / "spice" / file).read_text())
+    if not match:
+        raise BenchError(f"{file} has no {name} wire estimate")
+    return float(match.group(1)) * 1e-15
+
+
 def wordline_wire():
     """The array's wordline wire estimate, which the read row carries in the macro."""
-    match = re.search(r"(?m)^cw_wl0\s+wl0\s+vss\s+([0-9.]+)f", (ROOT / "spice" / "array.spice").read_text())
-    if not match:
-        raise BenchError("array.spice has no cw_wl0 wire estimate")
-    return float(match.group(1)) * 1e-15
+    return wire_estimate("array.spice", "cw_wl0", "wl0")
 
 
 def wire_per_cell():
     """The bitline wire estimate of the column, shared out over its cells."""
-    match = re.search(r"(?m)^cw_bl\s+bl\s+vss\s+([0-9.]+)f", (ROOT / "spice" / "column.spice").read_text())
-    if not match:
-        raise BenchError("column.spice has no cw_bl wire estimate")
-    return float(match.group(1)) * 1e-15 / ROWS
+    return wire_estimate("column.spice", "cw_bl", "bl") / ROWS
 
 
 # DECKS
