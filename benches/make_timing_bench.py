@@ -47,6 +47,79 @@ def column(name):
     return [cycle[("cs", "we", "cal", "rdy").index(name) + 1] for cycle in CYCLES]
 
 
+# MEASURES
+# Each crossing is searched for inside its own cycle, so a missing edge fails the run instead of
+# taking the next cycle's.
+def crossing(name, signal, level, edge, start, stop):
+    return f"meas tran {name} when v({signal})=$&{level} {edge}=1 from=$&{start} to=$&{stop} > /dev/null"
+
+
+def rise_time(name, signal, start, stop):
+    return [
+        crossing(f"{name}_low", signal, "low", "rise", start, stop),
+        crossing(f"{name}_high", signal, "high", "rise", f"{name}_low", stop),
+        f"let {name}_ns = ({name}_high - {name}_low) * 1e9",
+    ]
+
+
+def calibration_measures(cycle):
+    # EQB rises shortly before SAE and falls with PCB at the end of the cycle.
+    return [
+        crossing("t_eqb_cal", "eqb", "half", "rise", f"clk_rise{cycle}", f"clk_fall{cycle}"),
+        crossing("t_sae_cal_edge", "sae", "half", "rise", f"clk_rise{cycle}", f"clk_fall{cycle}"),
+        crossing("t_eqb_cal_on", "eqb", "half", "fall", f"clk_fall{cycle}", f"clk_rise{cycle + 1}"),
+        crossing("t_pcb_cal_on", "pcb", "half", "fall", f"clk_fall{cycle}", f"clk_rise{cycle + 1}"),
+        "let eqb_release_before_sae_ns = (t_sae_cal_edge - t_eqb_cal) * 1e9",
+        "let eqb_on_before_pcb_cal_ns = (t_pcb_cal_on - t_eqb_cal_on) * 1e9",
+    ]
+
+
+# GLITCHES
+# Each control that must stay low through a cycle, with the cycle that tests it.
+QUIET = {
+    "idle": ["pcb", "eqb", "wlen", "sae", "qen", "wen"],
+    "calibration": ["wlen", "qen", "wen"],
+    "write": ["sae", "qen"],
+    "read": ["wen"],
+}
+EQB_FREE = 0.5  # ns before SAE from which EQB may rise in calibration
+EQB_BACK = 1.0  # ns after the falling edge by which EQB is low again
+
+
+def glitch_windows(cycle, entry):
+    start = f"clk_rise{cycle}"
+    stop = f"clk_rise{cycle + 1}" if cycle + 1 < len(CYCLES) else "run_end"
+    setup = []
+    # cclk must stop once READY is up.
+    windows = [(signal, signal, start, stop) for signal in QUIET[entry[0]] + (["cclk"] if entry[4] else [])]
+    if entry[0] == "calibration":
+        setup += [
+            crossing(f"sae_up{cycle}", "sae", "half", "rise", start, f"clk_fall{cycle}"),
+            f"let eqb_free{cycle} = sae_up{cycle} - {EQB_FREE}e-9",
+            f"let eqb_back{cycle} = clk_fall{cycle} + {EQB_BACK}e-9",
+        ]
+        windows += [("eqb_early", "eqb", start, f"eqb_free{cycle}"), ("eqb_late", "eqb", f"eqb_back{cycle}", stop)]
+    if entry[0] == "read":
+        # sae_early toggles under a read, so eqb_n must stay low for as long as EQB is high.
+        setup.append(crossing(f"eqb_up{cycle}", "eqb", "half", "rise", start, f"clk_fall{cycle}"))
+        windows.append(("eqb_n", "xdut.eqb_n", f"eqb_up{cycle}", f"clk_fall{cycle}"))
+    return setup, windows
+
+
+def glitch_measures():
+    lines, names = [], []
+    for cycle, entry in enumerate(CYCLES):
+        setup, windows = glitch_windows(cycle, entry)
+        lines += setup
+        for label, signal, start, stop in windows:
+            name = f"high_{label}{cycle}"
+            lines.append(f"meas tran {name} max v({signal}) from=$&{start} to=$&{stop} > /dev/null")
+            names.append(name)
+    lines.append(f"let glitch_v = {names[0]}")
+    lines += [f"if {name} > glitch_v\n  let glitch_v = {name}\nend" for name in names[1:]]
+    return lines
+
+
 def deck():
     lines = [
         "timing: clock pin to the controls in idle, calibration, write and read cycles, register capture and glitches",
@@ -101,12 +174,15 @@ def deck():
         "* CONTROLLER CLOCK LOAD",
         "ccclk cclk 0 10f",
         "",
-        ".save v(clk) v(cs) v(we) v(cal) v(rdy) v(clki) v(cclk) v(pcb) v(eqb) v(wlen) v(sae) v(qen) v(wen) v(half) i(vsupply) "
-        + " ".join(f"v(dr{bit})" for bit in COLUMNS),
+        ".save v(clk) v(cs) v(we) v(cal) v(rdy) v(clki) v(cclk) v(pcb) v(eqb) v(xdut.eqb_n) v(wlen) v(sae) v(qen) v(wen) v(half) "
+        "i(vsupply) " + " ".join(f"v(dr{bit})" for bit in COLUMNS),
         "",
         ".control",
         f"tran 10p {PERIOD * len(CYCLES)}n 0 50p",
         "meas tran half find v(half) at=1n > /dev/null",
+        "let low = half * 0.2",
+        "let high = half * 1.8",
+        f"let run_end = {PERIOD * len(CYCLES)}e-9",
         "",
         "* EDGES",
         *(f"meas tran clk_rise{cycle} when v(clk)=$&half rise={cycle + 1} > /dev/null" for cycle in range(len(CYCLES))),
@@ -149,6 +225,11 @@ def deck():
         "let dr_before_wlen_ns = (t_wlen_write5 - t_dr) * 1e9",
         "let sae_after_wlen_ns = (t_sae - t_wlen_read_off) * 1e9",
         "",
+        "* CALIBRATION AND SAE EDGES",
+        *calibration_measures(1),
+        *rise_time("sae_rise", "sae", "clk_rise3", "clk_fall3"),
+        *rise_time("sae_rise_cal", "sae", "clk_rise1", "clk_fall1"),
+        "",
         "* SUPPLY CURRENT IN THE FIRST READ",
         "let isupply = -i(vsupply)",
         "meas tran read_peak_a max isupply from=$&clk_rise3 to=$&clk_rise4 > /dev/null",
@@ -156,25 +237,7 @@ def deck():
         "let read_peak_ma = read_peak_a * 1e3",
         "let read_charge_pc = read_charge_c * 1e12",
     ]
-    # GLITCHES
-    # Each control that must stay low through a clock-high phase, with the cycle that tests it.
-    quiet = {
-        "idle": ["pcb", "eqb", "wlen", "sae", "qen", "wen"],
-        "calibration": ["eqb", "wlen", "qen", "wen"],
-        "write": ["sae", "qen"],
-        "read": ["wen"],
-    }
-    names = []
-    lines += ["", "* GLITCHES"]
-    for cycle, entry in enumerate(CYCLES):
-        # cclk must stop once READY is up.
-        for signal in quiet[entry[0]] + (["cclk"] if entry[4] else []):
-            name = f"high_{signal}{cycle}"
-            end = f"$&clk_rise{cycle + 1}" if cycle + 1 < len(CYCLES) else f"{PERIOD * len(CYCLES)}n"
-            lines.append(f"meas tran {name} max v({signal}) from=$&clk_rise{cycle} to={end} > /dev/null")
-            names.append(name)
-    lines.append(f"let glitch_v = {names[0]}")
-    lines += [f"if {name} > glitch_v\n  let glitch_v = {name}\nend" for name in names[1:]]
+    lines += ["", "* GLITCHES", *glitch_measures()]
     # CAPTURE
     # Every registered bit is read 3 ns after the edge that captured it.
     lines += ["", "* CAPTURE", "let capture_errors = 0"]
@@ -191,7 +254,8 @@ def deck():
         *(f"echo {name} = $&{name}" for name in [
             "clki_ns", "cclk_ns", "pcb_ns", "pcb_off_ns", "eqb_ns", "wlen_ns", "wlen_read_off_ns", "wlen_write_ns",
             "wlen_write_off_ns", "sae_ns", "sae_off_ns", "sae_cal_ns", "qen_ns", "wen_ns", "wen_off_ns", "dr_ns",
-            "dr_before_wlen_ns", "sae_after_wlen_ns", "read_peak_ma", "read_charge_pc", "glitch_v", "capture_errors"]),
+            "dr_before_wlen_ns", "sae_after_wlen_ns", "eqb_release_before_sae_ns", "eqb_on_before_pcb_cal_ns",
+            "sae_rise_ns", "sae_rise_cal_ns", "read_peak_ma", "read_charge_pc", "glitch_v", "capture_errors"]),
         ".endc",
         "",
         ".end",

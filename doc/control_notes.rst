@@ -86,7 +86,7 @@ The controls in each kind of cycle are as follows:
      - CLK
    * - calibration
      - CLK
-     - low
+     - CLK, from ``sae_early``
      - low
      - chain
      - low
@@ -101,13 +101,15 @@ The controls in each kind of cycle are as follows:
 
 ``sae_n`` is the NAND of ``ck``, the delayed clock ``ck_late`` and the read-or-calibration flag, so the chain sets its fall and CLK ends it directly. In a read it ends ``wlen`` at once, and SAE follows through ``timing_sae_hold`` and the taper, so the wordline is below the cells' threshold before SAE closes the isolation devices. ``qen`` is taken from the first taper stage, so it rises with SAE. The hold delays SAE's fall as well, which keeps the isolation closed while the precharge restores the bitlines.
 
+In a calibration cycle SAE fires with the precharge off and no wordline. The equalizer holds the pair together until shortly before SAE and then lets go, so the isolation devices close on two floating bitlines, as they do in a read once the wordline has fallen. ``timing_eqb_gate`` makes ``eqb_n`` the complement of ``ck`` AND (``access`` OR ``sae_early``). ``sae_early`` is the node between the two inverters of the first stage of ``timing_sae_hold``. It rises one long inverter after ``sae_n`` falls, ahead of the rest of the hold and the taper, so the release follows SAE from corner to corner instead of keeping a fixed delay. In reads and writes ``access`` is already high and ``sae_early`` cannot move EQB. In writes and idle cycles ``sae_n`` stays high, so ``sae_early`` stays low. CK's fall turns the equalizer on again in every cycle, in calibration slightly ahead of the precharge.
+
 SAE delay
 ~~~~~~~~~
 
 Two chains of ``timing_sae_stage`` instances set the read. Each stage is an inverter pair of 0.42/0.84 um devices whose channel length sets its delay. At L = 0.35 um a stage adds about 0.17 ns at tt, 0.25 ns at ss_cold and 0.13 ns at ff_hot (at 0.25 um about 0.1 ns at tt, at 0.5 um about 0.3 ns).
 
-- ``timing_sae_chain`` sets how long the wordline stays on. It holds one stage at L = 0.35 um and one at 0.2 um. The first cut had five long stages, which gave about 1 V of bitline swing (``failures.rst``).
-- ``timing_sae_hold`` holds SAE for one stage at L = 0.35 um and one at 0.2 um after the wordline has been ended. It had two long stages until the extracted slice missed the 4 ns access at ss_cold, and the shorter second stage with the wider SAE driver took the access there from 4.14 to 3.84 ns (``design_notes.rst``).
+- ``timing_sae_chain`` sets how long the wordline stays on. It holds one stage at L = 0.35 um and one at 0.2 um. The first cut had five long stages, which gave about 1 V of bitline swing (Design failures, "Read energy over the limit with a late SAE").
+- ``timing_sae_hold`` holds SAE for one stage at L = 0.32 um and one at 0.2 um after the wordline has been ended. It had two long stages until the extracted slice missed the 4 ns access at ss_cold, and the shorter second stage with the wider SAE driver took the access there from 4.14 to 3.84 ns (Design notes, "Access and read energy on the extracted slice"). The first stage went from 0.35 to 0.32 um when the equalize gate was hung on its inner node, which keeps SAE within 3 ps of its earlier read delay at the five corners (timing bench before and after the change, run on 2026-12-25 with the column slice of commit 0505daf).
 
 Both chains together must stay shorter than the 5 ns low phase.
 
@@ -135,6 +137,9 @@ Sizes
    * - ``xpcb``
      - 2 / 4
      - 32 precharge gates and wire
+   * - ``xeqb_n`` (``timing_eqb_gate``)
+     - 0.84 / 0.84 (``ck``), 0.84 / 0.42 (``access``), 0.42 / 0.42 (``sae_early``)
+     - ``ck`` and ``access`` as in a standard NAND2. The ``sae_early`` devices and the series PMOS are minimum, because they load the hold stage and only keep ``eqb_n`` high while CLK is high
    * - ``xeqb``
      - 1 / 2
      - 16 equalizer gates and wire
@@ -159,73 +164,7 @@ The lines that cross the 16 columns carry 12 fF each (``cw_pcb``, ``cw_eqb``, ``
 Results
 ~~~~~~~
 
-``benches/timing.sp`` is typed out by ``benches/make_timing_bench.py``. It loads the block with 16 ``column_slice`` instances (25 fF on each bitline, trim code 1000, clamp low), the ``row_decoder`` with 60 fF on each wordline and 10 fF on ``cclk``. It runs idle, calibration, write, read, idle, write, read and idle cycles. Every pin changes 0.2 ns after the clock's 50% point, so every capture is also a hold test. Delays are from the 50% point of the clock pin to the 50% point of the line. The present design gave these figures, one run a corner on commit 6696042 (ns unless noted):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Line
-     - tt
-     - ss_cold
-     - ff_hot
-     - fs_cold
-     - sf_hot
-   * - ``wlen`` rise, read
-     - 0.34
-     - 0.46
-     - 0.28
-     - 0.39
-     - 0.31
-   * - ``wlen`` fall, read
-     - 0.69
-     - 0.96
-     - 0.56
-     - 0.80
-     - 0.62
-   * - ``sae`` rise, read
-     - 1.06
-     - 1.52
-     - 0.86
-     - 1.24
-     - 0.96
-   * - ``sae`` rise after ``wlen`` fall
-     - 0.37
-     - 0.56
-     - 0.30
-     - 0.44
-     - 0.35
-   * - ``sae`` rise, calibration
-     - 1.06
-     - 1.52
-     - 0.85
-     - 1.24
-     - 0.96
-   * - ``sae`` fall (from the falling edge)
-     - 0.80
-     - 1.13
-     - 0.64
-     - 0.92
-     - 0.73
-   * - ``pcb`` fall (from the falling edge)
-     - 0.28
-     - 0.39
-     - 0.24
-     - 0.33
-     - 0.26
-   * - ``qen``
-     - 1.04
-     - 1.48
-     - 0.83
-     - 1.21
-     - 0.93
-   * - ``glitch_v`` (V)
-     - 0.02
-     - 0.01
-     - 0.03
-     - 0.02
-     - 0.03
-
-``capture_errors`` is 0 at every corner. The larger table below is from the first cut, with a chain of five stages and the first-cut column slice, and its ``sae``, ``qen`` and read ``wlen`` rows no longer apply.
+``benches/timing.sp`` is typed out by ``benches/make_timing_bench.py``. It loads the block with 16 ``column_slice`` instances (25 fF on each bitline, trim code 1000, clamp low), the ``row_decoder`` with 60 fF on each wordline and 10 fF on ``cclk``. It runs idle, calibration, write, read, idle, write, read and idle cycles. Every pin changes 0.2 ns after the clock's 50% point, so every capture is also a hold test. Delays are from the 50% point of the clock pin to the 50% point of the line, the falls of ``pcb``, ``sae``, ``wen`` and the write's ``wlen`` from the falling edge. Rise times are from 10 to 90% of VDD. The figures below come from ``signoff sim signoff/kimtrimsram.toml timing --corner tt,ss_cold,ff_hot,fs_cold,sf_hot`` and ``signoff sim signoff/kimtrimsram.toml timing --corner ff_hot --at vdd=1.62 --at temp=85``, run on 2026-12-25 on the working tree of that day (ns unless noted):
 
 .. list-table::
    :header-rows: 1
@@ -234,92 +173,150 @@ Results
      - tt
      - ss_cold
      - ff_hot
-     - sf_cold
-     - fs_hot
+     - fs_cold
+     - sf_hot
+     - ff, 1.62 V, 85 C
    * - ``clki``
      - 0.12
      - 0.17
      - 0.10
-     - 0.15
-     - 0.12
+     - 0.14
+     - 0.11
+     - 0.13
    * - ``cclk``
      - 0.27
      - 0.38
      - 0.22
-     - 0.34
+     - 0.32
      - 0.25
-   * - ``pcb`` rise / fall
-     - 0.28 / 0.28
-     - 0.38 / 0.39
-     - 0.23 / 0.24
-     - 0.34 / 0.36
-     - 0.26 / 0.26
-   * - ``eqb``
-     - 0.26
-     - 0.36
-     - 0.21
-     - 0.32
-     - 0.23
-   * - ``wlen`` rise (read)
-     - 0.34
-     - 0.46
      - 0.28
-     - 0.42
-     - 0.31
-   * - ``wlen`` fall in a read (from the rising edge)
-     - 1.38
-     - 1.98
-     - 1.10
-     - 1.83
-     - 1.25
-   * - ``wlen`` fall in a write (from the falling edge)
-     - 0.38
-     - 0.52
-     - 0.32
-     - 0.48
+   * - ``pcb`` rise / fall
+     - 0.31 / 0.31
+     - 0.43 / 0.42
+     - 0.25 / 0.26
+     - 0.36 / 0.35
+     - 0.28 / 0.29
+     - 0.31 / 0.32
+   * - ``eqb`` rise, read
+     - 0.29
+     - 0.41
+     - 0.24
      - 0.34
-   * - ``sae`` rise, read
-     - 1.37
-     - 1.98
-     - 1.08
-     - 1.85
-     - 1.23
-   * - ``sae`` rise, calibration
-     - 1.37
-     - 1.98
-     - 1.10
-     - 1.85
-     - 1.22
-   * - ``sae`` fall (from the falling edge)
-     - 0.44
-     - 0.59
-     - 0.36
-     - 0.54
+     - 0.27
+     - 0.30
+   * - ``wlen`` rise, read
+     - 0.35
+     - 0.48
+     - 0.29
      - 0.40
+     - 0.33
+     - 0.36
+   * - ``wlen`` fall, read
+     - 0.69
+     - 0.96
+     - 0.56
+     - 0.80
+     - 0.61
+     - 0.72
+   * - ``wlen`` rise / fall, write
+     - 0.35 / 0.39
+     - 0.48 / 0.53
+     - 0.29 / 0.33
+     - 0.41 / 0.44
+     - 0.33 / 0.36
+     - 0.37 / 0.41
+   * - ``sae`` rise, read
+     - 0.99
+     - 1.42
+     - 0.79
+     - 1.16
+     - 0.90
+     - 1.03
+   * - ``sae`` rise after ``wlen`` fall, read
+     - 0.30
+     - 0.46
+     - 0.23
+     - 0.36
+     - 0.29
+     - 0.31
+   * - ``sae`` rise, calibration
+     - 0.98
+     - 1.42
+     - 0.79
+     - 1.16
+     - 0.90
+     - 1.03
+   * - ``eqb`` rise before ``sae`` rise, calibration
+     - 0.21
+     - 0.28
+     - 0.17
+     - 0.22
+     - 0.21
+     - 0.22
+   * - ``eqb`` fall before ``pcb`` fall, calibration
+     - 0.01
+     - 0.02
+     - 0.02
+     - 0.01
+     - 0.01
+     - 0.02
+   * - ``sae`` 10 to 90%, read
+     - 0.28
+     - 0.38
+     - 0.24
+     - 0.30
+     - 0.27
+     - 0.30
+   * - ``sae`` 10 to 90%, calibration
+     - 0.28
+     - 0.39
+     - 0.24
+     - 0.30
+     - 0.27
+     - 0.30
+   * - ``sae`` fall
+     - 0.73
+     - 1.03
+     - 0.60
+     - 0.85
+     - 0.69
+     - 0.77
    * - ``qen``
-     - 1.36
-     - 1.98
-     - 1.07
-     - 1.82
-     - 1.23
+     - 1.02
+     - 1.48
+     - 0.81
+     - 1.20
+     - 0.92
+     - 1.06
    * - ``wen`` rise / fall
+     - 0.32 / 0.36
+     - 0.45 / 0.50
+     - 0.26 / 0.31
+     - 0.38 / 0.41
      - 0.29 / 0.34
-     - 0.40 / 0.47
-     - 0.23 / 0.28
-     - 0.35 / 0.44
-     - 0.27 / 0.30
+     - 0.34 / 0.38
    * - ``dr`` settled ahead of ``wlen``
-     - 4.98
-     - 4.93
      - 4.99
-     - 4.95
-     - 4.98
+     - 4.94
+     - 5.00
+     - 4.96
+     - 5.01
+     - 4.99
+   * - ``glitch_v`` (V)
+     - 0.06
+     - 0.04
+     - 0.08
+     - 0.05
+     - 0.07
+     - 0.06
 
-The table above is from before the SAE retiming. With the hold's shorter second stage and the wider driver (commit b239e53, one ``signoff sim`` run a corner of the timing bench on its working tree), SAE rises 0.98 ns (tt), 1.41 ns (ss_cold) and 0.79 ns (ff_hot) after the clock edge in a read, 0.29, 0.45 and 0.22 ns after WLEN falls, with no capture error. fs_cold and sf_hot were not rerun on this bench. The crossings configuration holds ``sae_after_wlen_ns`` at its corners in every CI run.
+``capture_errors`` is 0 in every run. ``glitch_v`` is the highest level reached by a line that must stay low through a cycle, ``cclk`` after READY included. In calibration EQB may rise from 0.5 ns before SAE and must be low again 1 ns after the falling edge. In reads ``eqb_n`` must stay low while EQB is high, because ``sae_early`` toggles under it. WLEN reaches the 0.5 ns budget with 0.02 ns to spare at ss_cold.
 
-At every corner ``capture_errors`` is 0 and ``glitch_v``, the highest level reached by any line that must stay low through a cycle (``cclk`` after READY included), is at most 0.05 V. WLEN reaches the 0.5 ns budget with 0.04 ns to spare at ss_cold. The sf_cold and fs_hot runs came before the ``cclk`` check was added to the bench. Other blocks in the checkout changed between runs, which moved ``sae`` at tt by 0.01 ns.
+When SAE leaves 10% in calibration, EQB is at 1.27 V of 1.62 V at ss_cold and at 1.60 V of 1.98 V at ff_hot, so the equalizer is nearly off before the isolation devices start to close. From EQB's release to the end of SAE's rise only SAE, EQB and the slices' bitlines and sense nodes move. SAE lifts the floating bitlines through the isolation gates, by about 0.09 V (ss_cold) and 0.13 V (ff_hot), and BLB more than BL, so the pair is 4.6 mV (ss_cold) and 4.0 mV (ff_hot) apart at SAE's 50% point. The equalizer used to hide this imbalance of the drawn slice in calibration, while every read sees it. These waveforms come from the ss_cold and ff_hot decks of the run above, rerun with the bitlines and sense nodes of ``xslice0`` saved.
 
-The bench also prints the VDDP current of the periphery in the first read: 4.2 mA peak and 7.1 pC at tt, 2.9 mA and 6.3 pC at ss_cold, 6.2 mA and 8.1 pC at ff_hot. The bitlines in this bench are equalized, so every VLSA resolves from zero input and conducts through both sides for about a nanosecond. The charge is therefore higher than in a real read, and it is not a read energy figure.
+The crossings configuration gave EQB's release 0.18 (ff_hot_rc_high) to 0.30 ns (ss_cold_rc_low) ahead of SAE and EQB's fall 0.008 to 0.028 ns ahead of PCB's, and it met its four timing rows with ``glitch_v`` at most 0.08 V (``signoff sim signoff/crossings.toml timing`` on 2026-12-25). A rerun of its fs_hot_high deck with every window printed puts that level on QEN in the low phase of the calibration cycle, where SAE falls. The crossings configuration holds ``sae_after_wlen_ns`` at its corners in every CI run.
+
+The bench also prints the VDDP current of the periphery in the first read: 4.0 mA peak and 8.5 pC at tt, 2.4 mA and 7.4 pC at ss_cold, 5.7 mA and 9.4 pC at ff_hot. The bitlines in this bench carry no cells, so every VLSA resolves from zero input and conducts through both sides for about a nanosecond. The charge is therefore higher than in a real read, and it is not a read energy figure.
 
 We measured the latch window on the data inputs in a separate sweep of the data edge against the clock edge (16 data pins at once, light loads on the controls). A data change 0.06 ns or more after the clock's 50% point is no longer captured at any of the five corners (0.00 ns is enough at ss_cold), so the 0.2 ns hold window leaves at least 0.14 ns. Setup is 0.05 ns at ss_cold, against the 5 ns given.
 

@@ -285,17 +285,18 @@ def nand(row, column, inputs, y, wn=0.42, wp=0.42):
 X_AXIS = 19.0       # SN to the left, SNB to the right
 VSS_X = (0.4, 37.6)
 VDDP_X = (1.1, 36.9)
-MIRROR = {"sn": "snb", "half_sn_x": "half_snb_x", "dummyn": "calhn", "dummy_buf": "calh_buf",
-          "bl": "blb", "lo_sn": "lo_snb"}
-MIRROR |= {f"sn_x{bit}": f"snb_x{bit}" for bit in range(4)} | {f"t{bit}n": f"m{bit}n" for bit in range(4)}
-MIRROR |= {f"t{bit}_buf": f"m{bit}_buf" for bit in range(4)}
+MIRROR = {"sn": "snb", "half_sn_x": "half_snb_x", "bl": "blb", "lo_sn": "lo_snb"}
+MIRROR |= {f"sn_x{bit}": f"snb_x{bit}" for bit in range(4)}
 MIRROR |= {value: key for key, value in MIRROR.items()}
 
 # MIM ARRAY
-# Sites on a 14 x 5 grid: the outer ring holds dummies, the 12 x 3 core the two banks and
-# three dummies each. The SN bank fills the left half of the core and its mirror, the SNB bank, the
-# right half, so no bus of one bank crosses the other's. The units of weight 2, 4 and 8 of a bank
-# have their centroid at the centre of its half.
+# Sites on a 14 x 5 grid: the outer ring holds dummies and the 12 x 3 core the units. The SN bank
+# fills the left half of the core, with the centroid of each weight of 2, 4 and 8 at the half's centre.
+# The reference on SNB has no units, so the right half of the core holds dummies, and the buses of the
+# reference's switched nodes run there as the mirror of the bank's, without straps, so both sides carry
+# the same switched-node wiring. The balance units on SNB and the upper unit of the SN half unit's
+# series pair sit in the top ring row and rise straight to the bank row. The lower unit of the pair
+# sits in the core, two sites below it.
 COLUMNS, ROWS = 14, 5
 PX, PY = 2.6, 2.9
 AXIS_GAP = 1.0      # extra width of the gap on the axis, which holds a bus of each bank
@@ -309,11 +310,17 @@ LEFT_HALF = {  # (core column, core row from the bottom): kind
     (4, 0): "A8", (4, 1): "A4", (4, 2): "A8",
     (5, 0): "A4", (5, 1): "D", (5, 2): "A1",
 }
-UNITS = {  # kind: (top plate, bottom plate, side)
-    "A1": ("sn_x0", "vss", 1.0), "A2": ("sn_x1", "vss", 1.0), "A4": ("sn_x2", "vss", 1.0), "A8": ("sn_x3", "vss", 1.0),
-    "B1": ("snb_x0", "vss", 1.0), "B2": ("snb_x1", "vss", 1.0), "B4": ("snb_x2", "vss", 1.0), "B8": ("snb_x3", "vss", 1.0),
-    "D": ("vss", "vss", 1.0),
+# Five balance units on SNB. A wider plate would break the 1.2 um spacing of the ring's plates, so
+# they grow in height, into the room below the bank row.
+BALANCE = (1.12, 1.6)
+UNIT = (1.0, 1.0)
+UNITS = {  # kind: (top plate, bottom plate, (width, height))
+    "A1": ("sn_x0", "vss", UNIT), "A2": ("sn_x1", "vss", UNIT), "A4": ("sn_x2", "vss", UNIT), "A8": ("sn_x3", "vss", UNIT),
+    "F": ("snb", "vss", BALANCE), "H0": ("half_sn_x", "half_sn_y", UNIT), "H1": ("half_sn_y", "vss", UNIT),
+    "D": ("vss", "vss", UNIT),
 }
+TOP_RING = {1: "H0", 7: "F", 8: "F", 9: "F", 10: "F", 11: "F"}  # array column: kind
+HALF_SITES = {(1, 2): "H1"}  # the lower unit of the series pair, on its own bus in the gap to the ring
 
 # The top plates are strapped on metal 4 to buses up the gaps between columns, one a gap except
 # the gap on the axis, which holds a bus of each bank. A bus starts at its lowest strap, and a
@@ -323,16 +330,22 @@ LEFT_BUSES = {  # (gap, um from its centre): net, gap g between columns g and g 
     (3, 0): "sn_x1", (4, 0): "sn_x3", (5, 0): "sn_x2", (6, -0.5): "sn_x0",
 }
 BUSES = LEFT_BUSES | {(COLUMNS - 2 - gap, -place): MIRROR[net] for (gap, place), net in LEFT_BUSES.items()}
+BUSES |= {(0, 0): "half_sn_y"}
 
 
 def site_kind(i, j):
+    if j == ROWS - 1 and i in TOP_RING:
+        return TOP_RING[i]
+    if (i, j) in HALF_SITES:
+        return HALF_SITES[i, j]
     if i in (0, COLUMNS - 1) or j in (0, ROWS - 1):
         return "D"
     c, r = i - 1, j - 1
-    if c < (COLUMNS - 2) / 2:
-        return LEFT_HALF[c, r]
-    kind = LEFT_HALF[COLUMNS - 3 - c, r]
-    return {"A": "B", "B": "A"}.get(kind[0], "") + kind[1:] if kind[0] in "AB" else kind
+    return LEFT_HALF[c, r] if c < (COLUMNS - 2) / 2 else "D"
+
+
+def stub_x(gap):
+    return (site(gap, 0)[0] + site(gap + 1, 0)[0]) / 2
 
 
 def site(i, j):
@@ -340,29 +353,40 @@ def site(i, j):
 
 
 def array():
-    """Draw the units and their straps, and return {(net, x): y of the lowest strap} of the buses."""
-    straps = {}
+    """Draw the units and their straps.
+
+    Returns {(net, x): y of the lowest strap} of the buses and [(net, x, y)] of the top ring's risers."""
+    straps, risers = {}, []
     for i in range(COLUMNS):
         for j in range(ROWS):
             kind = site_kind(i, j)
-            top, bottom, side = UNITS[kind]
+            top, bottom, (width, height) = UNITS[kind]
             x, y = site(i, j)
-            half = side / 2
+            half_width, half = width / 2, height / 2
             below = y - half - 0.26
-            box(CAPM, x - half, y - half, x + half, y + half)
-            box(MET3, x - PLATE, y - half - (0.48 if kind == "D" else 0.14), x + PLATE, y + PLATE)
+            box(CAPM, x - half_width, y - half, x + half_width, y + half)
+            plate = max(PLATE, half_width + 0.155)
+            box(MET3, x - plate, y - half - (0.48 if kind == "D" or bottom != "vss" else 0.14), x + plate, y + max(PLATE, half + 0.155))
             via3(x, y)
             box(MET4, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
             if kind == "D":  # both plates on VSS
                 via3(x, below)
                 box(MET4, x - 0.165, below - 0.165, x + 0.165, y)
+            elif bottom != "vss":  # the middle plate leaves by a via below the capacitor
+                via3(x, below)
+                places = [key for key, net in BUSES.items() if net == bottom and key[0] in (i - 1, i)]
+                assert len(places) == 1, f"site {i}, {j}: no single bus of {bottom} beside it"
+                straps.setdefault(places[0], []).append((i, x, below))
             # VSS plates joined up every column and along the ring rows, as wide as the plates: Magic
             # takes any other metal 3 edge within 1.34 um of a MIM for unrelated metal
             if bottom == "vss" and j < ROWS - 1 and UNITS[site_kind(i, j + 1)][1] == "vss":
                 box(MET3, x - PLATE, y, x + PLATE, y + PY)
-            if j in (0, ROWS - 1) and i < COLUMNS - 1:
-                box(MET3, x, y - PLATE, site(i + 1, j)[0], y + PLATE)
-            if top != "vss":
+            if j in (0, ROWS - 1) and i < COLUMNS - 1 and bottom == "vss" and UNITS[site_kind(i + 1, j)][1] == "vss":
+                reach = max(PLATE, half + 0.155, UNITS[site_kind(i + 1, j)][2][1] / 2 + 0.155)
+                box(MET3, x, y - reach, site(i + 1, j)[0], y + reach)
+            if top != "vss" and j == ROWS - 1:
+                risers.append((top, x, y))
+            elif top != "vss":
                 places = [key for key, net in BUSES.items() if net == top and key[0] in (i - 1, i)]
                 assert len(places) == 1, f"site {i}, {j}: no single bus of {top} beside it"
                 straps.setdefault(places[0], []).append((i, x, y))
@@ -376,18 +400,23 @@ def array():
                     assert min(u[2] for u in others) > y, f"site {i}: strap of {BUSES[gap, place]} crosses {BUSES[other]}"
             box(MET4, min(x, bus), y - 0.15, max(x, bus), y + 0.15)
         buses[BUSES[gap, place], bus] = min(y for _, _, y in units)
-    return buses
+    # the reference's buses, mirrored from the bank's and left without straps
+    buses |= {(MIRROR[net], 2 * X_AXIS - x): lowest for (net, x), lowest in list(buses.items()) if net.startswith("sn_x")}
+    return buses, risers
 
 
 # ROWS OF DEVICES
 def bank_side(row):
     """The SN bank and its half unit, left of the axis."""
     # One finger a weight (two for weight 8) instead of one a unit: every finger is an instance
-    # in the flat extracted netlist, and the whole macro holds 16 slices of them.
-    row.add(6, ["t2_buf", "t3_buf"], None, ["sn_x2", "vddp", "sn_x3"])
-    row.add(12, ["t2n", "t3n", "t3n"], None, ["sn_x2", "sn", "sn_x3", "sn"], wp=1.68)
-    row.add(20, ["t1n"], None, ["sn", "sn_x1"], wp=0.84)
-    row.add(24, ["t1_buf", "t0_buf", "t0n", "dummyn", "dummy_buf"], None, ["sn_x1", "vddp", "sn_x0", "sn", "half_sn_x", "vddp"])
+    # in the flat extracted netlist, and the whole macro holds 16 slices of them. Each series switch
+    # is 0.84 um a unit and the ties are minimum.
+    row.add(0, ["t2_buf", "t3_buf"], None, ["sn_x2", "vddp", "sn_x3"])
+    row.add(6, ["t2n", "t3n", "t3n"], None, ["sn_x2", "sn", "sn_x3", "sn"], wp=3.36)
+    row.add(14, ["t1n"], None, ["sn", "sn_x1"], wp=1.68)
+    row.add(18, ["t1_buf", "t0_buf"], None, ["sn_x1", "vddp", "sn_x0"])
+    row.add(24, ["t0n", "calh_buf"], None, ["sn_x0", "sn", "half_sn_x"], wp=0.84)
+    row.add(30, ["calhn"], None, ["half_sn_x", "vddp"])
 
 
 def mirrored(row, width, build, rail):
@@ -405,27 +434,31 @@ def mirrored(row, width, build, rail):
 def bank_row(y0):
     # PMOS only. They sit at the foot of a tall PMOS region, so the switched nodes come up from the
     # array on short buses and the gate tracks run above the devices.
-    row = Row("bank", X_AXIS - 35 * PITCH, y0, 0.42, 5.23, [(0, 70, "vddp")])
+    row = Row("bank", X_AXIS - 35 * PITCH, y0, 0.42, 7.6, [(-4, 70, "vddp")])
     bank_side(row)
     mirrored(row, 70, bank_side, "vddp")
+    row.add(-4, ["calhn"], None, ["half_sn_y", "vddp"])  # resets the middle plate of the SN half unit, next to its bus
     return row
 
 
 def latch_row(y0):
-    row = Row("latch", X_AXIS - 17 * PITCH, y0, 3.0, 2.0, [(0, 38, "vddp")])
+    row = Row("latch", X_AXIS - 21 * PITCH, y0, 3.0, 2.0, [(0, 54, "vddp")])
 
     def side(r):
         inverter(r, 0, "sn", "lo_sn", wn=0.84, wp=0.42)
         r.add(4, ["sae"] * 2, None, ["bl", "sn", "bl"], wp=2.0)
+        r.add(10, ["kick_g"] * 2, None, ["sn", "sn", "sn"], wp=1.5)
 
     side(row)
-    mirrored(row, 34, side, "vddp")
+    mirrored(row, 42, side, "vddp")
     # cross-coupled pairs in common centroid, ABBA for both
     # Each half is its own diffusion with the drains outside, so SN and SNB get the same junctions.
     # One shared diffusion left SN with both end drains and SNB with the shared middle one.
-    row.add(12, ["snb", "sn"], ["sn", "tail", "snb"], ["sn", "vddp", "snb"], wn=3.0, wp=0.5, l=0.3)
-    row.add(18, ["sn", "snb"], ["snb", "tail", "sn"], ["snb", "vddp", "sn"], wn=3.0, wp=0.5, l=0.3)
-    row.add(36, ["tail_g"], ["tail", "vss"], None, wn=0.5)
+    row.add(16, ["snb", "sn"], ["sn", "tail", "snb"], ["sn", "vddp", "snb"], wn=3.0, wp=0.5, l=0.3)
+    row.add(22, ["sn", "snb"], ["snb", "tail", "sn"], ["snb", "vddp", "sn"], wn=3.0, wp=0.5, l=0.3)
+    row.add(44, ["tail_g"], ["tail", "vss"], None, wn=0.75)
+    c = inverter(row, 48, "sae_b", "kick_n")
+    inverter(row, c, "kick_n", "kick_g", wn=0.84, wp=1.68)
     return row
 
 
@@ -452,7 +485,7 @@ def logic_row(y0):
     c = nand(row, c, ["q_setb", "qy"], "qx")
     c = nand(row, c, ["qen", "lo_snb", "qrstb"], "q_setb", wn=0.63)
     c = nand(row, c, ["sae", "lo_snb"], "dec_setb")
-    c = inverter(row, c, "sae", "sae_b", l=0.35)
+    c = inverter(row, c, "sae", "sae_b")
     c = inverter(row, c, "sae_b", "sae_d", l=0.35)
     c = nand(row, c, ["sae", "sae_d"], "tail_n")
     inverter(row, c, "tail_n", "tail_g")
@@ -479,17 +512,16 @@ SUPPLIES = [("vss", x, "bottom") for x in VSS_X] + [("vddp", x, "top") for x in 
 # sense nodes have lines of the same kind beside their runs, so both carry the same load.
 CODE_LINES = {
     "buffers_t": {"t2_buf": 7.6, "t3_buf": 8.4, "t2n": 10.1, "t3n": 11.7, "t1n": 13.0, "t1_buf": 13.7,
-                  "t0_buf": 14.4, "t0n": 16.0, "calhn": 22.0, "calh_buf": 23.6},
-    "buffers_m": {"dummy_buf": 6.2, "dummyn": 18.1, "m0n": 19.8, "m0_buf": 20.6, "m1_buf": 21.3,
-                  "m1n": 24.3, "m3n": 26.0, "m2n": 27.4, "m3_buf": 29.2, "m2_buf": 30.0},
+                  "t0_buf": 14.4, "t0n": 16.0, "calhn": 22.0, "calh_buf": 24.4},
 }
 LINES = [
     ("sae", X_AXIS, {"latch": "track", "logic": "track"}),
     ("tail_g", 30.6, {"latch": "track", "logic": "track"}),
+    ("sae_b", 32.2, {"latch": "track", "logic": "track"}),
     ("lo_sn", 14.05, {"latch": "track", "logic": "track"}),
     ("lo_snb", 28.5, {"latch": "track", "logic": "track"}),
-    ("bl", 13.3, {"latch": "track", "bitline": "track"}),
-    ("blb", 24.7, {"latch": "track", "bitline": "track"}),
+    ("bl", 12.2, {"latch": "track", "bitline": "track"}),
+    ("blb", 25.8, {"latch": "track", "bitline": "track"}),
     ("dbw", 17.3, {"bitline": "track", "buffers_t": "track"}),
     ("dw", 18.2, {"bitline": "track", "buffers_t": "track"}),
 ] + [(net, x, {"bank": "track", name: "track"}) for name, nets in CODE_LINES.items() for net, x in nets.items()]
@@ -504,19 +536,32 @@ PORTS = {
 BANK_TRACKS = {
     "sn_x0": 0, "sn": 1, "sn_x1": 2, "sn_x3": 4, "sn_x2": 6, "half_sn_x": 8,
 }
-BANK_TRACKS |= {MIRROR[net]: index for net, index in BANK_TRACKS.items()}
+BANK_TRACKS |= {MIRROR[net]: index for net, index in BANK_TRACKS.items()} | {"half_sn_y": 9}
+# The SN half unit reaches its pair of units in the array on a long track, so the SNB half unit's track
+# runs as far the other way to carry about as much. QEN fires in reads and not in calibration, so
+# its track runs past BLB's line as it runs past BL's, and couples into both bitlines alike.
+BALANCE_REACH = {"bank": [("half_snb_x", 2 * X_AXIS - 4.2)], "logic": [("qen", 25.6)]}
+# The SN half unit's series pair hangs its middle plate's wiring on the unit, which makes the pair worth
+# more than half a unit; a metal 4 stub on the SNB half unit's node, down the gap next to the ring,
+# brings the difference back to about half of a weight-1 step.
+BALANCE_STUBS = [("half_snb_x", 12, 1)]  # net, gap to the right of this array column, down to this site row
+
+# The latch row's tracks are fixed, because a reassignment moved SAE's coupling off balance between
+# the sense nodes once before. SAE runs between the two sense nodes, and each node's other neighbour
+# is its own inverter's output.
+LATCH_TRACKS = {"lo_sn": 0, "blb": 0, "tail_g": 0, "sn": 1, "sae": 2, "snb": 3, "bl": 4, "lo_snb": 4, "tail": 5, "kick_g": 6, "sae_b": 1, "kick_n": 2}
 TRACKS = {
     "bank": (BANK_TRACKS, 10),
+    "latch": (LATCH_TRACKS, 5),
     "bitline": ({"bl": 0, "wen": 1, "dbw": 2, "wlen": 3, "dw": 2, "blb": 2, "pcb": 1, "eqb": 1}, 0),
 }
 
 
 def build():
-    buses = array()
-    y = site(0, ROWS - 1)[1] + 2.1  # metal 3 not on a plate keeps 1.2 um from the MIM plates
+    buses, risers = array()
+    y = site(0, ROWS - 1)[1] + BALANCE[1] / 2 + 1.4  # metal 3 not on a plate keeps 1.2 um from the MIM plates
     rows = {}
     for make in (bank_row,
-                 lambda y0: buffer_row(y0, "buffers_m", "m", ["vss", "vss", "vss", "vddp"], [("vss", "dummyn", "dummy_buf")]),
                  lambda y0: buffer_row(y0, "buffers_t", "t", ["t0", "t1", "t2", "t3"], [("calh", "calhn", "calh_buf"), ("d", "dbw", "dw")]),
                  latch_row, logic_row, bitline_row):
         row = make(y)
@@ -529,7 +574,9 @@ def build():
     for name, row in rows.items():
         reached = [(net, x) for net, x, where in LINES if where.get(name) == "track"]
         reached += [(net, x) for net, x in SENSE_X.items() if name in ("bank", "latch")]
-        reached += [(net, x) for net, x in buses if name == "bank"]
+        reached += [(net, x) for net, x in buses if name == "bank"] + BALANCE_REACH.get(name, [])
+        reached += [(net, x) for net, x, _ in risers if name == "bank"]
+        reached += [(net, stub_x(gap)) for net, gap, _ in BALANCE_STUBS if name == "bank"]
         y_of[name] = tracks(row, *TRACKS.get(name, ({}, 0)), reached, PORTS.get(name, []))
     # metal 3 lines
     for net, x, where in LINES + [(net, x, {name: kind for name in rows}) for net, x, kind in SUPPLIES]:
@@ -549,6 +596,18 @@ def build():
     for (net, x), lowest in buses.items():
         stack(x, y_of["bank"][net], 2, 4)
         box(MET4, x - 0.15, lowest - 0.15, x + 0.15, y_of["bank"][net])
+    for net, x, y in risers:
+        stack(x, y_of["bank"][net], 2, 4)
+        box(MET4, x - 0.15, y, x + 0.15, y_of["bank"][net])
+        # a riser next to its net's own sense-node line shares one landing with it
+        for near in [x_line for line_net, x_line in SENSE_X.items() if line_net == net and abs(x_line - x) < 1.0]:
+            y_track = y_of["bank"][net]
+            box(MET3, min(x, near) - 0.25, y_track - 0.25, max(x, near) + 0.25, y_track + 0.25)
+            box(MET4, min(x, near) - 0.165, y_track - 0.165, max(x, near) + 0.165, y_track + 0.165)
+    for net, gap, lowest in BALANCE_STUBS:
+        x = stub_x(gap)
+        stack(x, y_of["bank"][net], 2, 4)
+        box(MET4, x - 0.15, site(gap, lowest)[1], x + 0.15, y_of["bank"][net])
     for net, x in SENSE_X.items():
         stack(x, y_of["bank"][net], 2, 4)
         stack(x, y_of["latch"][net], 2, 4)

@@ -34,7 +34,9 @@ xsense read_b cal_b sense vddp vss timing_nand2 wn=0.84 wp=0.84 $ read or calibr
 * PRECHARGE AND EQUALIZE
 xpcb_n ck active pcb_n vddp vss timing_nand2 wn=1 wp=1 $ drives the output inverter
 xpcb pcb_n pcb vddp vss timing_inv wn=2 wp=4 $ 32 precharge gates and 12 fF of wire
-xeqb_n ck access eqb_n vddp vss timing_nand2 wn=0.84 wp=0.84 $ low through calibration, so the equalizer stays on
+* In calibration the equalizer lets go of the pair about 0.2 ns ahead of SAE, so the isolation devices close
+* on two floating bitlines as in a read. sae_early sets that release and tracks SAE at every corner.
+xeqb_n ck access sae_early eqb_n vddp vss timing_eqb_gate
 xeqb eqb_n eqb vddp vss timing_inv wn=1 wp=2 $ 16 equalizer gates and 12 fF of wire
 
 * SAE CHAIN
@@ -42,13 +44,14 @@ xsae_chain ck ck_late vddp vss timing_sae_chain
 xsae_n ck ck_late sense sae_n vddp vss timing_nand3 wn=1.26 wp=0.84 $ CLK ends the read directly, not through the chain
 * SAE waits for the wordline to fall, so that it is below the cells' threshold before the isolation closes
 * and no cell acts on a bitline that no longer carries its sense node.
-xsae_hold sae_n sae_nd vddp vss timing_sae_hold
-xsae_1 sae_nd sae_1 vddp vss timing_inv wn=1.26 wp=2.52 $ taper to the SAE driver, also drives qen_n
-xsae_2 sae_1 sae_2 vddp vss timing_inv wn=4 wp=8 $ taper to the SAE driver
-xsae sae_2 sae vddp vss timing_inv wn=8 wp=20 $ 16 slices of 28 fF each; the wide PMOS took 0.17 ns off the read at ss_cold
+xsae_hold sae_n sae_nd sae_early vddp vss timing_sae_hold
+xsae_driver sae_nd sae_1 sae vddp vss timing_sae_driver
 
 * Q LATCH ENABLE
-xqen_n sae_1 read qen_n vddp vss timing_nand2 wn=0.84 wp=0.84 $ reads only, matched to the SAE taper
+* QEN follows SAE itself, so it rises after the isolation devices have cut off. Its wire couples into
+* BL more than into BLB, and QEN fires in reads but not in calibration, so a rise while the isolation
+* still conducts moved the read thresholds against the calibrated ones by about a millivolt.
+xqen_n sae read qen_n vddp vss timing_nand2 wn=0.84 wp=0.84 $ reads only
 xqen qen_n qen vddp vss timing_inv wn=2 wp=4 $ 16 Q latches and 12 fF of wire
 
 * WORDLINE ENABLE
@@ -92,24 +95,47 @@ cw_cclk cclk vss 20f $ 100 um to the controller
 
 .ends timing
 
+* SAE DRIVER
+* The offset bench drives its slice through this driver, so its sense enable has the macro's edge.
+.subckt timing_sae_driver in sae_1 sae vddp vss
+xsae_1 in sae_1 vddp vss timing_inv wn=1.26 wp=2.52 $ taper to the SAE driver
+xsae_2 sae_1 sae_2 vddp vss timing_inv wn=4 wp=8 $ taper to the SAE driver
+xsae sae_2 sae vddp vss timing_inv wn=8 wp=20 $ 16 slices of 28 fF each; the wide PMOS took 0.17 ns off the read at ss_cold
+.ends timing_sae_driver
+
 * SAE DELAY
 * Each long stage adds about 0.17 ns at tt and 0.25 ns at ss_cold, a short one about a third of that.
 * timing_sae_chain sets how long the wordline stays on, and timing_sae_hold holds SAE until the
 * wordline has fallen. Stages in timing_sae_chain widen the swing, which costs read energy.
 .subckt timing_sae_chain in out vddp vss
-xstage0 in mid1 vddp vss timing_sae_stage l=0.35
-xstage1 mid1 out vddp vss timing_sae_stage l=0.2
+xstage0 in mid1 inner0 vddp vss timing_sae_stage l=0.35
+xstage1 mid1 out inner1 vddp vss timing_sae_stage l=0.2
 .ends timing_sae_chain
-.subckt timing_sae_hold in out vddp vss
-xstage0 in mid1 vddp vss timing_sae_stage l=0.35
-xstage1 mid1 out vddp vss timing_sae_stage l=0.2 $ short stage; the wordline is below 0.45 V 48 to 142 ps before SAE's 50% crossing
+* The first stage is 0.32 um long rather than 0.35, which makes up for the equalize gate on its inner node
+* and keeps SAE where it was in reads.
+.subckt timing_sae_hold in out early vddp vss
+xstage0 in mid1 early vddp vss timing_sae_stage l=0.32 $ early rises one inverter after sae_n falls
+xstage1 mid1 out inner1 vddp vss timing_sae_stage l=0.2 $ short stage; the wordline is below 0.45 V 48 to 142 ps before SAE's 50% crossing
 .ends timing_sae_hold
-.subckt timing_sae_stage in out vddp vss params: l=0.35
+.subckt timing_sae_stage in out mid vddp vss params: l=0.35
 xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={l} ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ channel length sets the stage delay
 xp1 mid in vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l={l} ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={l} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xp2 out mid vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l={l} ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends timing_sae_stage
+
+* EQUALIZE GATE
+* eqb_n is NOT (ck AND (access OR release)). In reads and writes it is the NAND of CK and access. In
+* calibration it falls only once release has risen, and CK's fall turns the equalizer on with the precharge.
+.subckt timing_eqb_gate ck access release eqb_n vddp vss
+xn_ck eqb_n ck mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ standard NAND2
+xn_access mid access vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ standard NAND2
+xn_release mid release vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, a small load on the hold stage
+xp_ck eqb_n ck vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ standard NAND2, turns the equalizer on with the precharge
+xp_access eqb_n access hold vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only holds eqb_n while CK is high
+xp_release hold release vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only holds eqb_n while CK is high
+.ends timing_eqb_gate
+
 * DATA LATCH
 * dr follows D while CLK is low and holds from the rising edge, so it is settled before WLEN and WEN rise.
 .subckt timing_data d q ck ck_b vddp vss

@@ -4,20 +4,33 @@
 xiso_sn bl sae sn vddp sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um on the smaller node settles it in 69 ps at ss_cold, no slower than 5.5 um did, with less SAE load and channel charge
 xiso_snb blb sae snb vddp sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xiso_sn
 
+* KICK DUMMIES
+* SAE lifts each node through its isolation device's overlap and channel charge as it closes it, and
+* the lift shrinks as the trim code adds capacitance, so it works against the trim and reverses the light
+* codes. A dummy with source and drain on the node takes that charge back when kick_g falls, two
+* stages after the tail delay's first stage, so after the isolation has cut off and before the tail
+* conducts.
+xkick_sn sn kick_g sn vddp sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3 um leaves a small positive net kick at every corner with the macro's SAE edge, where 4 um overshoots at the cold corners
+xkick_snb snb kick_g snb vddp sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches xkick_sn
+xkd1_n kick_n sae_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, a small load on sae_b keeps the tail delay
+xkd1_p kick_n sae_b vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xkd2_n kick_g kick_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pulls both dummy gates and their line down in about 40 ps at tt
+xkd2_p kick_g kick_n vddp vddp sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
 * LATCH
 * Every device whose mismatch reaches the offset is a single instance, so each gets its own draw.
-xn_sn sn snb tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1.8 um2 of gate for an untrimmed sigma of 4.9 mV, under 6 mV, with half the gate charge of 12 um
+xn_sn sn snb tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1.8 um2 of gate for an untrimmed sigma of about 4 to 5 mV
 xn_snb snb sn tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches xn_sn
 xp_sn sn snb vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns on only after the NMOS pair has decided, so its mismatch enters attenuated, and 1 um restores the winner's dip with less load
 xp_snb snb sn vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xp_sn
-xtail tail tail_g vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak tail keeps the smaller pair at a low I/gm, which holds the trim step at 3.2 mV on a node without fixed MIM
+xtail tail tail_g vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ 0.75 um won back the decision time that the kick dummies and the heavier nodes cost at ss_cold, for about a sixth more trim step
 
 * TAIL DELAY
-* SAE closes the isolation devices, and the tail follows only after two slow inverters have seen SAE
-* high, so the latch decides on its own nodes and never pulls a bitline. The AND with SAE itself turns
+* SAE closes the isolation devices, and the tail follows only after two inverters, the second a slow
+* one, have seen SAE high, so the latch decides on its own nodes and never pulls a bitline. The AND with SAE itself turns
 * the tail off at once when SAE falls, before the isolation opens the nodes to the bitlines again.
-xtd1_n sae_b sae vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the delay, about 0.1 ns a stage at tt
-xtd1_p sae_b sae vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel sets the delay
+xtd1_n sae_b sae vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short, so the kick dummies and the tail start earlier; the kick still comes after the isolation's cutoff at ff_hot
+xtd1_p sae_b sae vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xtd2_n sae_d sae_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the delay
 xtd2_p sae_d sae_b vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel sets the delay
 xtg_na tail_n sae tg_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum NAND2, its load is one small gate
