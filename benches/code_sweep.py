@@ -42,13 +42,15 @@ def rising_profile(bench, window=offset.PROFILE_MV, report=None):
     return found
 
 
-def profile(folder, header, netlist, vdd, window=offset.PROFILE_MV, report=None):
-    """The thresholds at every code, SAE's rise and delay and the kick dummies' timing in ns, and the count of short transients."""
+def profile(folder, header, netlist, vdd, window=offset.PROFILE_MV, report=None, kick=True):
+    """The thresholds at every code, SAE's rise and delay and the kick dummies' timing in ns, and the count of short transients.
+
+    Without kick the dummies' timing is left out, for slices drawn before the dummies."""
     offset.use_netlist(netlist)
     spice = offset.search_process(folder, header, netlist)
     try:
         bench = offset.StaticSlice(spice, vdd)
-        edge = bench.sae_edge() + bench.kick_order()
+        edge = bench.sae_edge() + (bench.kick_order() if kick else ())
         found = rising_profile(bench, window, report)
     finally:
         spice.close()
@@ -130,7 +132,7 @@ def main():
                   f"({shifts['decision'] / step:.2f} step), after idle cycles {shifts['idle']:.3f} mV ({shifts['idle'] / step:.2f} step)")
             return
         found, edge, runs = profile(folder, header, netlist, vdd, options.window,
-                                    lambda code, threshold: print(f"{code} {threshold:.3f}", flush=True))
+                                    lambda code, threshold: print(f"{code} {threshold:.3f}", flush=True), kick=False)
     step, lower = offset.smallest_step(found, range(offset.TOP_CODE))
     print(f"smallest step {step:.3f} mV from code {lower}, SAE rise {edge[0]:.3f} ns, {runs} runs")
 

@@ -544,7 +544,7 @@ BALANCE_REACH = {"bank": [("half_snb_x", 2 * X_AXIS - 4.2)], "logic": [("qen", 2
 # The SN half unit's series pair hangs its middle plate's wiring on the unit, which makes the pair worth
 # more than half a unit; a metal 4 stub on the SNB half unit's node, down the gap next to the ring,
 # brings the difference back to about half of a weight-1 step.
-BALANCE_STUBS = [("half_snb_x", 12, 1)]  # net, gap to the right of this array column, down to this site row
+BALANCE_STUBS = [("half_snb_x", 12, 3)]  # net, gap to the right of this array column, down to this site row
 
 # The latch row's tracks are fixed, because a reassignment moved SAE's coupling off balance between
 # the sense nodes once before. SAE runs between the two sense nodes, and each node's other neighbour
