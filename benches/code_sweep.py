@@ -107,7 +107,8 @@ def main():
     parser.add_argument("--edge", type=float, default=offset.CONTROL_EDGE, help="control edges in s")
     parser.add_argument("--window", type=float, default=offset.PROFILE_MV, help="largest threshold searched, mV")
     parser.add_argument("--no-mismatch", action="store_true", help="switch the kit's mismatch off in the header")
-    parser.add_argument("--half", action="store_true", help="measure the half unit's shift at mid-code instead of the profile")
+    parser.add_argument("--half", action="store_true", help="measure the half unit's shift instead of the profile")
+    parser.add_argument("--code", type=int, default=offset.MID_CODE, help="code at which --half measures")
     options = parser.parse_args()
 
     text = options.header.read_text()
@@ -125,7 +126,7 @@ def main():
             offset.use_netlist(netlist)
             spice = offset.search_process(folder, header, netlist)
             try:
-                step, shifts = half_unit_shift(offset.StaticSlice(spice, vdd))
+                step, shifts = half_unit_shift(offset.StaticSlice(spice, vdd), options.code)
             finally:
                 spice.close()
             print(f"step {step:.3f} mV, half unit after a decision {shifts['decision']:.3f} mV "

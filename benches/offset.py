@@ -37,7 +37,7 @@ Q_LOAD_FF = 6               # iso gate input and 20 um of wire
 
 # SEARCH
 PRESET_MV = 100.0
-SEARCH_MV = 64.0            # whole window, every threshold must lie inside
+SEARCH_MV = 128.0           # whole window, every threshold must lie inside; code 0 passes 64 mV at the fast corners
 PROFILE_MV = 128.0          # whole window of a profile over all codes
 FAR_MV = 8.0                # half windows around predicted thresholds
 CLOSE_MV = 2.0

@@ -99,7 +99,7 @@ The controls in each kind of cycle are as follows:
      - low
      - low
 
-``sae_n`` is the NAND of ``ck``, the delayed clock ``ck_late`` and the read-or-calibration flag, so the chain sets its fall and CLK ends it directly. In a read it ends ``wlen`` at once, and SAE follows through ``timing_sae_hold`` and the taper, so the wordline is below the cells' threshold before SAE closes the isolation devices. ``qen`` is taken from the first taper stage, so it rises with SAE. The hold delays SAE's fall as well, which keeps the isolation closed while the precharge restores the bitlines.
+``sae_n`` is the NAND of ``ck``, the delayed clock ``ck_late`` and the read-or-calibration flag, so the chain sets its fall and CLK ends it directly. In a read it ends ``wlen`` at once, and SAE follows through ``timing_sae_hold`` and the taper, so the wordline is below the cells' threshold before SAE closes the isolation devices. ``qen`` is taken from SAE itself, so it rises after the isolation devices have cut off: its wire couples more into BL than into BLB, and it fires in reads and not in calibration, so a rise while the isolation still conducted moved the read thresholds against the calibrated ones (Sense path and trim, "Calibration timing"). The hold delays SAE's fall as well, which keeps the isolation closed while the precharge restores the bitlines.
 
 In a calibration cycle SAE fires with the precharge off and no wordline. The equalizer holds the pair together until shortly before SAE and then lets go, so the isolation devices close on two floating bitlines, as they do in a read once the wordline has fallen. ``timing_eqb_gate`` makes ``eqb_n`` the complement of ``ck`` AND (``access`` OR ``sae_early``). ``sae_early`` is the node between the two inverters of the first stage of ``timing_sae_hold``. It rises one long inverter after ``sae_n`` falls, ahead of the rest of the hold and the taper, so the release follows SAE from corner to corner instead of keeping a fixed delay. In reads and writes ``access`` is already high and ``sae_early`` cannot move EQB. In writes and idle cycles ``sae_n`` stays high, so ``sae_early`` stays low. CK's fall turns the equalizer on again in every cycle, in calibration slightly ahead of the precharge.
 
@@ -282,11 +282,11 @@ Results
      - 0.69
      - 0.77
    * - ``qen``
-     - 1.02
-     - 1.48
-     - 0.81
-     - 1.20
-     - 0.92
+     - 1.26
+     - 1.85
+     - 1.00
+     - 1.50
+     - 1.14
      - 1.06
    * - ``wen`` rise / fall
      - 0.32 / 0.36
@@ -309,6 +309,8 @@ Results
      - 0.05
      - 0.07
      - 0.06
+
+The ``qen`` row at the five corners comes from the same command run again after QEN was taken from SAE; its figure at ff, 1.62 V, 85 C is from before that change.
 
 ``capture_errors`` is 0 in every run. ``glitch_v`` is the highest level reached by a line that must stay low through a cycle, ``cclk`` after READY included. In calibration EQB may rise from 0.5 ns before SAE and must be low again 1 ns after the falling edge. In reads ``eqb_n`` must stay low while EQB is high, because ``sae_early`` toggles under it. WLEN reaches the 0.5 ns budget with 0.02 ns to spare at ss_cold.
 

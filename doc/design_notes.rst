@@ -16,7 +16,7 @@ The macro follows the plan with these differences:
 - The controller's clock is CLK gated by its own READY, which changes only while CLK is low, so the controller draws no clock energy after calibration.
 - The wordline is ended in a read two delay stages before SAE rises, so it is below the cells' threshold before SAE closes the isolation devices. SAE rises about 0.98 ns after the clock edge at tt (timing bench).
 - SAE drives only the isolation devices and a local delay in each VLSA, and the tail follows that delay. The latch decides on its own nodes, and the bitlines keep what the cells developed (``failures.rst``).
-- The sense nodes carry no fixed MIM. The trim bank is most of each node, and the latch pair and tail were cut to meet the read energy (see ``sense_notes.rst``).
+- SN carries the trim bank and SNB a reference with the same switches and no MIM, with five fixed units on SNB for the balance, so a code step is one weight's MIM. Kick dummies take back the charge that SAE puts on the nodes, and the half unit on SN leaves the node in calibration (Sense path and trim).
 - PD must be high while VDD ramps. The power-good detector also waits for VDD itself (between 0.76 V at ff_hot and 1.36 V at ss_cold on a 10 us ramp, benches/power_up.sp), but a wake-up during the ramp would calibrate at that VDD.
 
 Budgets measured

@@ -135,12 +135,12 @@ The plan was reviewed before any circuit existed, against the specification alon
    * - 20
      - Trim against code on the extracted slice at fs_cold without mismatch: the threshold rose from 7.75 mV at code 0 to 10.63 mV at code 1 and stayed near 10 mV to code 3, so the positive end of the range stopped near code 1 and 3 of 150 samples fell outside it. SAE's edge lifts each sense node through its isolation device by Q / C_node, which opposes the trim most on the light codes.
      - serious
-     - A PMOS dummy of 3 um on each sense node, source and drain on the node, takes the charge back from its own driver (``kick_g``, two short stages after the tail delay's first stage). With the macro's SAE edge the net lift is 3 to 11 mV at the five corners (80 to 130 mV without the dummies). The SNB bank became a reference of switches without MIM that follows the code, so only each weight's MIM moves the decision, and each series switch is 0.84 um a unit, so the MSB step is no longer 1.8 times the others. Every step is positive at every code and corner.
+     - A PMOS dummy of 3 um on each sense node, source and drain on the node, takes the charge back from its own driver (``kick_g``, two short stages after the tail delay's first stage). With the macro's SAE edge the net lift is 6 to 11 mV at the five corners (59 to 126 mV without the dummies). The SNB bank became a reference of switches without MIM that follows the code, so only each weight's MIM moves the decision, and each series switch is 0.84 um a unit, so the MSB step is no longer 1.8 times the others. Every step is positive at every code and corner.
      - ``code_steps`` (``trim_step_nominal``, all 16 codes without mismatch) at five corners and seven crossings; ``offset`` (``trim_step_samples``, steps 0 to 1, 7 to 8, 8 to 9 and 14 to 15); code sweeps at fs_cold and sf_hot before and after in ``sense_notes.rst``.
    * - 21
      - Another mismatch draw at sf_hot and ff_hot: one sample ended at code 8 with -4.69 mV where code 7 left -0.1 mV. Its first calibration decision, after four cycles without SAE and with the tail node at 1.68 V, came out as if the half unit (a switch without MIM) had moved it by a whole step.
      - serious
-     - The half unit is now two MIM units in series behind a weight-1 switch on SNB, against a bare weight-1 switch on SN, so the switches' state-dependent charge appears on both nodes and cancels. Read-mode thresholds after four idle cycles lie within 0.1 to 0.4 mV of the preset ones without a tail hold. QEN, which fires in reads and not in calibration and couples into BL more than BLB, now rises after the isolation has cut off. The rounding is judged on the code found (excess row).
+     - The half unit is now two MIM units in series behind a weight-1 switch on SN, in reads only, against a bare weight-1 switch on SNB that switches with it, so the switches' state-dependent charge appears on both nodes and cancels (rows 34 and 25). The read-mode threshold after four idle cycles lies within 0.6 mV of the preset one without a tail hold. QEN, which fires in reads and not in calibration and couples into BL more than BLB, now rises after the isolation has cut off. The rounding is judged on the code found (excess row).
      - ``offset_idle`` (``idle_threshold_shift``), ``offset`` (``trim_rounding``, ``offset_after_trim``) on CI's seed and on two other draws in ``sense_notes.rst``. Misses stand in ``signoff/pending``.
    * - 22
      - The top level estimates every line along the row for 16 columns of 3.6 um, but the drawn slice is 37.6 um wide, so access and read energy were measured with lines a tenth of their length.
@@ -150,7 +150,7 @@ The plan was reviewed before any circuit existed, against the specification alon
    * - 23
      - A step window of 2 to 4 mV at every corner and sample cannot hold: corner spread times sample spread is 2.0 before the passives.
      - serious
-     - The window is replaced by what the rows need: at least about 1.8 mV at fs_cold for the range and little enough at sf_hot that rounding stays inside 4 mV. On the drawn slice the step from 8 to 9 is 2.6 to 4.1 mV over the corners and samples, and the range margin is at least 11.7 mV.
+     - The window is replaced by what the rows need: at least about 1.8 mV at fs_cold for the range and little enough at sf_hot that rounding stays inside 4 mV. On the drawn slice the step from 8 to 9 is 2.6 to 4.6 mV over the corners and samples, the range margin at least 2.7 mV (ss_cold) and the offset after trim at most 3.53 mV on CI's seed.
      - ``offset`` (``trim_range``, ``offset_after_trim``).
    * - 24
      - Read energy with the pitched slice tabulated at 11.2 to 11.4 pJ, still over 10.
@@ -160,7 +160,7 @@ The plan was reviewed before any circuit existed, against the specification alon
    * - 25
      - A half unit of 0.5 +- 0.1 step cannot be made from minimum parts: the switch alone gave 0.45 to 0.73 of the step, and CI's worst samples sat one step below zero.
      - serious
-     - Rounding by a half unit whose switches cancel (row 21): on the drawn slice the shift is 0.37 to 0.67 of the step at code 8 over the corners and the arrangements tried, which are recorded in ``sense_notes.rst``.
+     - Rounding by a half unit whose switches cancel (row 21): on the drawn slice it moves a decision by 0.48 to 0.55 of the step at code 8 over the five corners, after a decision and after idle cycles alike; the arrangements tried are recorded in ``sense_notes.rst``. Rounding still misses in 13 of CI's 150 samples (``signoff/pending``: ``kimtrimsram:spec:trim_rounding``).
      - ``offset`` (``trim_rounding``, ``offset_after_trim``).
    * - 26
      - At 3.6 um one MIM site column with two buses fits, against eight buses, and stacked banks run one sense node far further than the other.
@@ -175,12 +175,12 @@ The plan was reviewed before any circuit existed, against the specification alon
    * - 28
      - The offset bench drove SAE with a 100 ps edge while the macro's SAE takes 0.37 ns from 10 to 90% at ss_cold, and the equalizer was kept on through SAE in calibration.
      - moderate
-     - The offset bench drives SAE through the timing block's SAE driver with a load fitted to the macro's edge (0.26 ns at tt, 0.39 ns at ss_cold against 0.27 and 0.37 ns in the timing bench). The timing block and the bench release the equalizer 0.17 to 0.28 ns before SAE in calibration. The dummies turn on 0.12 to 0.26 ns after SAE reaches 90% and 0.05 to 0.16 ns before the tail.
+     - The offset bench drives SAE through the timing block's SAE driver with a load fitted to the macro's edge (0.26 ns at tt, 0.39 ns at ss_cold against 0.27 and 0.37 ns in the timing bench). The timing block and the bench release the equalizer 0.17 to 0.28 ns before SAE in calibration. The dummies turn on 0.06 to 0.22 ns after SAE reaches 90% and 0.045 to 0.15 ns before the tail.
      - ``timing`` (``timing_equalizer_release``, ``timing_equalizer_on_with_precharge``), ``code_steps`` (``kick_after_isolation``, ``kick_before_tail``) at five corners and seven crossings, ff 1.62 V 85 C among them.
    * - 29
      - The trim order sized the step, the kick cancellation and the rounding on the 37.6 um slice, which the pitched drawing changes by 5 to 19%.
      - serious
-     - The floorplan and its estimates came first; the schematic with them (``--schematic -D slice_dir=build/planned``) is monotonic at every corner with a half unit of 0.39 to 0.53 of the step. Its balance moves by about 9 mV at mid-code against the drawn slice, which the pitched drawing sets with its fixed units.
+     - The floorplan and its estimates came first, and the trim's changes were checked on the schematic with them (``--schematic -D slice_dir=build/planned``): monotonic at tt with balance units of 1.12 x 1.12 um. Its half unit moves 0.96 to 1.05 of the step, because the estimates carry no stub on the SNB half unit's node, which the pitched drawing must size from its extraction as the present drawing did.
      - ``layout_notes.rst``; the pitched drawing reruns the sweeps (``signoff/pending``: ``pitched_slice``).
    * - 30
      - A macro run holds 4.0 GB and five run at once in 23 GB; the fixes add devices to every column.
@@ -195,7 +195,7 @@ The plan was reviewed before any circuit existed, against the specification alon
    * - 32
      - A tail held low while SAE is low turns the pair fully on between the precharged bitlines and VSS.
      - serious
-     - No hold is used: the read-mode shift after idle cycles is within 0.4 mV without one.
+     - No hold is used: the read-mode shift after idle cycles is within 0.6 mV without one.
      - ``offset_idle`` (``idle_threshold_shift``).
    * - 33
      - Tail-off after the decision latch sets takes five gates and saves only 0.2 to 0.65 pJ.
@@ -205,7 +205,7 @@ The plan was reviewed before any circuit existed, against the specification alon
    * - 34
      - The half unit on SNB moves the decision by a fixed voltage, because SNB's capacitance does not follow the code, while the steps fall from 8 mV at code 0 to 2 mV at code 15 at tt. Measured as 0.37 of the step at code 8, it is 0.28 of the 4.6 mV step at codes 3 to 5, where rounding can leave 3.3 mV, and 3.4 to 4.1 mV at ff_hot with the history term.
      - serious
-     - The series pair moved to SN: it joins SN in reads and leaves it in calibration, so it scales with the node as the code's units do. Measured 0.52 to 0.57 of the local step at code 4 and 0.49 to 0.51 at code 8 (sf_hot, ss_cold); 0.23 to 0.34 at code 12, where the step is 3 mV or less.
+     - The series pair moved to SN: it joins SN in reads and leaves it in calibration, so it scales with the node as the code's units do. Measured 0.59 to 0.63 of the local step at code 4, 0.53 to 0.55 at code 8 and 0.35 to 0.39 at code 12 (sf_hot, ss_cold), where the step is 3.5 mV or less.
      - ``offset`` (``trim_rounding``, ``offset_after_trim``); shifts per corner and code in ``sense_notes.rst``.
    * - 35
      - QEN now rises after SAE but before the tail conducts, in reads only, so any coupling from its wire or the Q latch into the isolated sense nodes is seen by reads and not by calibration: 0.04 fF of asymmetry is 1 mV.
@@ -220,12 +220,12 @@ The plan was reviewed before any circuit existed, against the specification alon
    * - 37
      - The range is lopsided: at tt the zero crossing sits at code 7.7 and the range reaches -19.5 mV, 3.5 sigma at 5.5 mV, with about a 5% chance that one of 30 samples falls outside.
      - moderate
-     - The pair went from 6/0.3 to 12/0.3 with a 1 um tail (row 38), which brought the untrimmed sigma to about 3 mV at tt (20 seeds), and the range margin is a row at every corner.
+     - The range margin is a row at every corner: at least 2.7 mV on CI's seed (ss_cold, 30 samples a corner) and 6.0 mV on seeds 7 and 13. A 12/0.3 pair cut the untrimmed sigma to about 3 mV but was taken back (row 38).
      - ``offset`` (``trim_range``).
    * - 38
      - The dummies, the wider switches and the half unit add about 12 fF to each sense node, which was never budgeted against the bitline differential, the access and the read energy.
      - moderate
-     - Measured on the march: at ss_cold the access went from 3.84 to 4.32 ns and the differential at SAE from 106 to 77 mV, and the read energy at tt from 10.94 to 13.2 pJ. The pair is now 12/0.3 with a 1 um tail, which restored the decision's speed at the same step. The read energy stays open for the pitched drawing.
+     - Measured on the march: at ss_cold the access went from 3.84 to 4.32 ns and the differential at SAE from 106 to 77 mV, and the read energy at tt from 10.94 to 13.2 pJ. A 12/0.3 pair with a 1 um tail restored the decision's speed at the same step, but the macro's 16 columns then calibrated to code 15 at ss_cold, so the pair stays 6/0.3 with a 0.75 um tail and a short first tail-delay stage: 3.87 ns and 77 mV at ss_cold. The read energy (13.5 pJ at tt) stays open for the pitched drawing.
      - march (``access_time``, ``bitline_differential``, ``read_energy``); ``signoff/pending``: ``kimtrimsram:spec:read_energy``.
    * - 39
      - Widening the series switches cannot change the step from code 7 to 8 against the others, because the switch's resistance scales with the weight and its RC of about 7 to 13 ps is short against the decision.

@@ -42,7 +42,7 @@ Matching
 Extraction
 ----------
 
-``signoff extract signoff/column_slice.toml column_slice`` extracts the drawn slice with capacitance only and matches it to the schematic. The extracted slice has 205 device instances (135 MOS and 70 MIM, 48 of them dummies) against 218 before the trim was changed; the held bank's MIMs and buffers left, and the dummies, their driver, the half units and the balance units came. A whole-macro march run at tt with 16 extracted slices peaked at 3.81 GB resident (``/usr/bin/time -v`` around ``signoff sim signoff/kimtrimsram.toml march --corner tt``, working tree before the commit that brought this layout), against 4.0 GB before, so five still run at once on this machine's 23 GB.
+``signoff extract signoff/column_slice.toml column_slice`` extracts the drawn slice with capacitance only and matches it to the schematic. The extracted slice has 205 device instances (135 MOS and 70 MIM, 48 of them dummies) against 218 before the trim was changed; the held bank's MIMs and buffers left, and the dummies, their driver, the half units and the balance units came. A whole-macro march run with 16 extracted slices peaked at 3.81 GB resident at tt and at ss_cold (``/usr/bin/time -v`` around ``signoff sim signoff/kimtrimsram.toml march --corner ss_cold,tt`` on the tree of commit 788fdb4), against 4.0 GB before, so five still run at once on this machine's 23 GB.
 
 .. list-table:: extracted wiring capacitance, fF (sum of the coupling and ground capacitors on the net)
    :header-rows: 1
@@ -74,7 +74,7 @@ Extraction
    * - ``half_sn_x`` / ``half_snb_x`` / ``half_sn_y``
      -
      - 0.9 / 0.9 / -
-     - 4.4 / 5.3 / 3.4
+     - 4.4 / 4.5 / 3.4
    * - ``kick_g``
      -
      -

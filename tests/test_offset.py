@@ -109,8 +109,9 @@ def test_threshold_next_to_a_missed_window_is_found(true_mv):
     assert len(calls) <= 8
 
 
-@pytest.mark.parametrize("true_mv", [80.0, -70.0, 64.1])
-def test_threshold_outside_whole_window_raises_after_moving(true_mv):
+@pytest.mark.parametrize("beyond_mv", [16.0, -6.0, 0.1])
+def test_threshold_outside_whole_window_raises_after_moving(beyond_mv):
+    true_mv = offset.SEARCH_MV + abs(beyond_mv) if beyond_mv > 0 else -offset.SEARCH_MV + beyond_mv
     decide, _ = counting(true_mv)
     with pytest.raises(offset.OutOfWindow):
         offset.search(decide, 0.0, offset.CLOSE_MV)

@@ -33,7 +33,8 @@ def main():
         label, _, path = entry.partition("=")
         found = read_sweep(path)
         style = "--" if "before" in label else "-"
-        axes.plot(list(found), list(found.values()), style, marker="o", markersize=3, label=label)
+        codes = sorted(found)
+        axes.plot(codes, [found[code] for code in codes], style, marker="o", markersize=3, label=label)
     axes.axhline(0, color="grey", linewidth=0.6)
     axes.set_xlabel("trim code")
     axes.set_ylabel("rising threshold (mV)")

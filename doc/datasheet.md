@@ -33,7 +33,7 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices. The 
 
 A read precharges and equalizes the bitline pairs while CLK is low. At the rising edge the row decoder raises one wordline, the cells develop a differential, the wordline falls, and SAE closes the isolation devices so that each VLSA decides on its own nodes. The decision is latched into Q, which holds until the next read. A write drives one bitline of each pair low through the write driver while the wordline is high.
 
-In power-down a PMOS header removes VDDP from the periphery and the trim registers, and the array stays on VDD. Always-on NMOS clamps hold every wordline low and the output gates hold Q and READY low until the periphery has settled. On release the header brings up VDDP, PGOOD releases the controller, and the controller runs four decision cycles with the bitlines equalized and the half unit on, so that the search rounds towards the nearest code instead of truncating. READY then rises and the controller's clock stops.
+In power-down a PMOS header removes VDDP from the periphery and the trim registers, and the array stays on VDD. Always-on NMOS clamps hold every wordline low and the output gates hold Q and READY low until the periphery has settled. On release the header brings up VDDP, PGOOD releases the controller, and the controller runs four decision cycles in which the equalizer lets go of the bitlines shortly before SAE and the half unit leaves SN, so that the search rounds towards the nearest code instead of truncating. READY then rises and the controller's clock stops.
 
 ## Results
 
