@@ -67,7 +67,7 @@ Every word read back at every corner. The read energy is held only at tt, and it
 
 .. figure:: read_fs_cold.png
 
-   First read of word 0 in the march run at fs_cold of the clean-clone ``.ci/run`` of commit 96dd0f7 (extracted slice in every column), column 0. The grey line is the sense onset, where SAE leaves 10% of VDDP and the differential is 122.6 mV. The wordline falls below the cells' threshold (0.45 V) about 20 ps after the onset and 0.1 ns before SAE's 50% crossing, and SAE's edge lifts both bitlines and sense nodes by 0.1 to 0.15 V through the isolation gates. SNB, the loser, falls to ground and SN dips and is restored. Drawn by ``doc/plots/read_waves.py build/signoff/kimtrimsram/spec/march/fs_cold --vdd 1.62 --out doc/read_fs_cold.png`` (matplotlib) from the run folder that ``signoff run signoff/kimtrimsram.toml`` leaves.
+   First read of word 0 in the march run at fs_cold of the clean-clone ``.ci/run`` of commit fe056e1 (extracted slice in every column), column 0. The grey line is the sense onset, where SAE leaves 10% of VDDP and the differential is 92.6 mV. The wordline falls below the cells' threshold (0.45 V) about 20 ps after the onset and 0.1 ns before SAE's 50% crossing, and SAE's edge lifts both bitlines by 0.11 to 0.12 V and both sense nodes by about 0.06 V through the isolation gates. SNB, the loser, falls to ground and SN dips and is restored. Drawn by ``doc/plots/read_waves.py build/signoff/kimtrimsram/spec/march/fs_cold --vdd 1.62 --out doc/read_fs_cold.png`` (matplotlib) from the run folder that ``signoff run signoff/kimtrimsram.toml`` leaves.
 
 The bitline is lighter than the plan assumed (11 fF of cells and wire against 30 fF) and the cell's read current larger (79 uA at ss_cold against 30 uA), so the differential grows about three times faster than planned. The wordline time was set with the second stage of ``timing_sae_chain`` (``control_notes.rst``): two long stages gave 293 mV at ss_cold and 8.2 pJ at tt, a short stage at L = 0.15 um gave 81 mV at ss_cold, and 0.2 um gives the figures above. The read energy is dominated by the sense amplifiers. An idle cycle costs 0.7 to 0.8 pJ, a calibration cycle about 7 pJ and a write about 7.5 pJ (first-circuit runs, not repeated).
 

@@ -49,14 +49,14 @@ Agreement with the transistors
 
 The first cut of the bench swept the read cell's current with a DC sweep, and at fs_cold its points jumped between the states of the column's bistable nodes, which put the model 51% below the transistors in one sample (clean-clone CI of commit b239e53). The sweeps are now slow transient ramps of 20 ns, in which every cell stays on its state, and the bench fails if a current falls as its wordline rises.
 
-The figure shows the model bench's column read at fs_cold, sample 1, of the clean-clone ``.ci/run`` of commit 96dd0f7. The model follows BL - BLB through the wordline's rise. Once the wordline falls, the bitline and the sense node settle towards each other through the isolation resistance, which both show, and at the sense onset (grey) the two differ by 1.1%. At this corner the wordline is still at about 0.7 V when SAE leaves 10%, and it is below the cells' threshold before the isolation closes. Drawn by ``python3 doc/plots/model_read.py build/signoff/kimtrimsram/spec/model/fs_cold_sample_1 --out doc/model_read.png``.
+The figure shows the model bench's column read at fs_cold, sample 1, of the clean-clone ``.ci/run`` of commit fe056e1. The model follows BL - BLB through the wordline's rise. Once the wordline falls, the bitline and the sense node settle towards each other through the isolation resistance, which both show, and at the sense onset (grey) the two differ by 0.65%. At this corner the wordline is still at about 0.76 V when SAE leaves 10%, and it is below the cells' threshold before the isolation closes. Drawn by ``python3 doc/plots/model_read.py build/signoff/kimtrimsram/spec/model/fs_cold_sample_1 --out doc/model_read.png``.
 
 .. image:: model_read.png
 
 Results
 -------
 
-.. list-table:: model bench, clean-clone ``.ci/run`` of commit 96dd0f7, samples 1 / 2 (one figure where both agree)
+.. list-table:: model bench, clean-clone ``.ci/run`` of commit fe056e1, samples 1 / 2 (one figure where both agree)
    :header-rows: 1
 
    * - Corner
@@ -77,78 +77,78 @@ Results
      - 104.5 / 104.6
      - 3.38 / 3.54
      - 2.0
-     - 25.5
-     - 75.0
-     - 748 / 759
-     - 0.343 / 0.340
-     - 148.8 / 149.8
-     - 2.82 / 2.72
-     - -129.9 / -116.0
-     - -129.6 / -115.7
-     - 2.63 / 3.13
-     - 393 / 395
+     - 24.3
+     - 111.4
+     - 759 / 743
+     - 0.361 / 0.342
+     - 131.4 / 116.3
+     - 2.47 / 2.64
+     - -137.0 / -117.0
+     - -136.6 / -116.6
+     - 3.62 / 3.38
+     - 304 / 314
    * - ss_cold
      - 79.2 / 79.4
      - 3.14 / 3.30
      - 1.6
-     - 26.0
-     - 81.9 / 81.8
-     - 997 / 1017
-     - 0.472 / 0.466
-     - 111.1 / 107.8
-     - 5.18 / 4.87
-     - -55.4 / -50.9
-     - -55.2 / -50.6
-     - 2.13 / 2.38
-     - 348 / 347
+     - 25.0
+     - 118.4 / 118.2
+     - 1018 / 988
+     - 0.507 / 0.469
+     - 92.5 / 75.5
+     - 2.76 / 2.03
+     - -55.0 / -43.3
+     - -54.9 / -42.6
+     - 2.88 / 2.62
+     - 273 / 276
    * - ff_hot
      - 133.4 / 133.6
      - 3.70 / 3.87
      - 14.6 / 15.2
-     - 24.4 / 25.0
-     - 69.2 / 68.5
-     - 612 / 618
-     - 0.269 / 0.268
-     - 164.1 / 167.6
-     - 0.61 / 0.51
-     - -182.6 / -166.7
-     - -182.2 / -166.3
-     - 3.63 / 3.38
-     - 432 / 431
+     - 24.7 / 23.4
+     - 103.6 / 104.8
+     - 619 / 608
+     - 0.280 / 0.268
+     - 145.5 / 133.9
+     - 1.42 / 1.57
+     - -193.6 / -169.1
+     - -193.1 / -168.7
+     - 4.12 / 3.88
+     - 352
    * - fs_cold
      - 83.5 / 83.7
      - 3.45 / 3.62
      - 1.6
-     - 25.6
-     - 74.3
-     - 772 / 783
-     - 0.386 / 0.381
-     - 121.1 / 115.9
-     - 1.07 / 1.20
-     - -79.7 / -66.8
-     - -79.4 / -66.4
-     - 1.88 / 2.13
-     - 348 / 347
+     - 24.7
+     - 107.3 / 107.2
+     - 784 / 766
+     - 0.416 / 0.388
+     - 107.1 / 101.1
+     - 0.65 / 0.52
+     - -82.5 / -76.2
+     - -82.3 / -75.8
+     - 2.62
+     - 278 / 275
    * - sf_hot
      - 123.7 / 123.9
      - 3.37 / 3.52
      - 26.0 / 26.9
-     - 25.2
-     - 75.2
-     - 756 / 766
-     - 0.318 / 0.315
-     - 180.4 / 181.1
-     - 3.22 / 2.85
-     - -192.9 / -173.9
-     - -192.6 / -173.4
-     - 3.13 / 3.88
-     - 431 / 431
+     - 23.9
+     - 115.7 / 115.6
+     - 766 / 751
+     - 0.330 / 0.316
+     - 153.5 / 140.1
+     - 3.16 / 3.53
+     - -200.1 / -175.0
+     - -199.8 / -174.6
+     - 4.12
+     - 328 / 327
 
-I_OFF is per cell at VDD on the bitline, C_BL is the bitline of 16 cells with the isolation closed and C_SN the sense node behind it. The wordline-to-sense time runs from the read wordline's 0.45 V crossing to SAE's 10% crossing in the model bench's column. ``diff_error_pct`` is at most 5.2% (ss_cold), within the 10% of ``model_agreement`` at every corner. ``fail_per_word`` is at most 1.4e-51 (ss_cold, sample 2), far inside 1e-6, and it stays there with 64 cells a bitline (2.8e-51). The noise estimate is 0.35 to 0.43 mV, below the trim step, and it enters the integral beside the step's quantisation.
+I_OFF is per cell at VDD on the bitline, C_BL is the bitline of 16 cells with the isolation closed and C_SN the sense node behind it. The wordline-to-sense time runs from the read wordline's 0.45 V crossing to SAE's 10% crossing in the model bench's column. ``diff_error_pct`` is at most 3.5% (sf_hot), within the 10% of ``model_agreement`` at every corner. ``fail_per_word`` is at most 4.9e-44 (ss_cold, sample 2), far inside 1e-6, and it stays there with 64 cells a bitline (2.5e-43). The noise estimate is 0.27 to 0.35 mV, below the trim step, and it enters the integral beside the step's quantisation.
 
-At ss_cold the model puts 1e-6 a word at about 135 ps from the wordline's 50% crossing to the sense instant with 16 cells, and about 150 ps with 64 (``doc/failure_vs_time.png``), against 0.38 ns in the model bench's column and 0.66 ns with SAE timed for a 4 ns read (ss_cold, sample 1). The margin comes from the current of the cell (79 uA at ss_cold) against a residual offset of a few millivolts, so the wordline time is set by the offset rows and the access time rather than by this bound.
+At ss_cold the model puts 1e-6 a word at about 155 ps from the wordline's 50% crossing to the sense instant with 16 cells, and about 175 ps with 64 (``doc/failure_vs_time.png``), against 0.41 ns in the model bench's column and 0.66 ns with SAE timed for a 4 ns read (ss_cold, sample 1). The margin comes from the current of the cell (79 uA at ss_cold) against a residual offset of a few millivolts, so the wordline time is set by the offset rows and the access time rather than by this bound.
 
-The model bench's column is a stand-in for one column of the macro. At tt it reads 148.8 mV at the sense onset, against 168.7 mV in the march of the same run, because its timing block drives one slice and fifteen slices' pin charge rather than sixteen slices, and its VDDP comes from VDD through 0.5 Ohm rather than through the header. The agreement row compares the model with this column, so it holds for the column that the bench draws.
+The model bench's column is a stand-in for one column of the macro. At tt it reads 131.4 mV at the sense onset (sample 1), against 129.3 mV, the smallest over the reads, in the march of the same run, which draws no mismatch. Its timing block drives one slice and fifteen slices' pin charge rather than sixteen slices, and its VDDP comes from VDD through 0.5 Ohm rather than through the header. The agreement row compares the model with this column, so it holds for the column that the bench draws.
 
 A model sample takes about 2.5 minutes of one core, most of it in the offset search of its slice (mid-code, codes 7 and 9 and the trimmed code, without the ends).
 

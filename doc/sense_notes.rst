@@ -266,7 +266,7 @@ Offset bench on the extracted slice of commit f727416, 30 samples a corner on th
      - -0.98 (1 of 30)
      - 6 to 13
 
-Every sample is inside the 4 mV limit and inside the range at every corner, and every sampled step is positive. The hysteresis is at most 0.375 mV. In 13 of 150 samples the calibration ends one code past the code that leaves the smallest read-mode offset, by more than half that step and 0.5 mV (``trim_rounding`` in ``signoff/pending``): the found code's offset is on the far side of zero and one code back is nearer. It happens most at the cold corners, where the zero crossing without mismatch sits near code 9 and the samples with positive offsets run to code 15.
+Every sample is inside the 4 mV limit and inside the range at every corner, and every sampled step is positive. In this bench the bitline sources hold both bitlines at VDD through 1 kOhm while CLK is low, so the hysteresis here is at most 0.375 mV. In the macro the precharge alone restores the pair, and at ss_cold it leaves a few millivolts in favour of the datum just read, so a read that follows the opposite datum needs that much more swing than the offset. In 13 of 150 samples the calibration ends one code past the code that leaves the smallest read-mode offset, by more than half that step and 0.5 mV (``trim_rounding`` in ``signoff/pending``): the found code's offset is on the far side of zero and one code back is nearer. It happens most at the cold corners, where the zero crossing without mismatch sits near code 9 and the samples with positive offsets run to code 15.
 
 The same bench on two other draws (``--seed 7`` and ``--seed 13``, 10 samples at fs_cold, sf_hot and ff_hot, runs of 2026-12-25 on commit f727416):
 
@@ -375,7 +375,7 @@ Offset bench
 ``benches/offset.py`` is a command bench. The slice sits on its column of 16 cells, every cell storing 0 and every wordline held low through 1 kOhm as its driver holds it. ``q`` carries 6 fF and ``dec`` 10 fF, and every control comes through 500 Ohm with 100 to 150 ps edges. SAE comes through the timing block's own SAE driver (``timing_sae_driver``) loaded with 410 fF for the other 15 slices and the wire; the load was fitted so that SAE rises from 10 to 90% in 0.26 ns at tt and 0.39 ns at ss_cold against 0.27 and 0.37 ns in the timing bench with 16 extracted slices, and the bench prints its own rise (``sae_rise_ns``). SAE's 50% point is 0.97 ns after the edge at tt. In calibration the equalizer lets go of the pair 0.2 ns before SAE, as the timing block drives it, and in reads QEN follows SAE by 0.28 ns. Each run has two processes that include the same header and netlist in the same order, so they draw the same mismatch.
 
 - The calibration process co-simulates the controller RTL (``benches/offset_cosim.sv`` around ``kimtrimsram_ctrl`` with one column) through ``d_cosim`` and Icarus in one transient of 14 cycles, with 2.65 ns of clock-to-output delay in the wrapper. The bench gates PCB, EQB and SAE with the controller's CAL, as the timing block does, and records CAL, CALH, the code and ``dec`` in every cycle.
-- The search process keeps ngspice open in pipe mode and alters PWL sources between short transients. It first replays the calibration from PWL sources with its bitline sources cut off, then compares seven instance parameters that carry the mismatch draw, taken from the netlist (the first, middle and last transistor and the first and last MIM of the slice, and two cells), with those of the calibration process, and stops with an error if any differs. In the search the bitline sources set the differential through 1 kOhm and let go of the bitlines 0.2 ns before SAE, so the isolation devices close on a floating pair as in a read.
+- The search process keeps ngspice open in pipe mode and alters PWL sources between short transients. It first replays the calibration from PWL sources with its bitline sources cut off, then compares seven instance parameters that carry the mismatch draw, taken from the netlist (the first, middle and last transistor and the first and last MIM of the slice, and two cells), with those of the calibration process, and stops with an error if any differs. In the search the bitline sources set the differential through 1 kOhm and let go of the bitlines 0.2 ns before SAE, so the isolation devices close on a floating pair as in a read, and hold both bitlines at VDD through 1 kOhm again while CLK is low, which a read does not.
 - Every threshold is bisected to 0.25 mV, with a decision on 100 mV of the opposite sign before each test, as in the hysteresis method of Patel, Wright and Sachdev (Sense Amplifier Offset Characterisation and Test Implications for Low-Voltage SRAMs in 65 nm, section IV.B). The offset is the mean of the rising and falling thresholds and the hysteresis their difference. ``dec`` is read 0.2 ns before CLK falls at the controller's threshold of VDD/2.
 - Both thresholds are bisected at code 8 and at the code the controller found. The rising threshold alone is bisected at codes 0, 1, 7, 9, 14 and 15 and at the found code's neighbours, bracketed from the found one by the weight-1 step. The steps are differences of rising thresholds, and ``step_min_mv`` is the smallest of the steps from 0 to 1, 7 to 8, 8 to 9 and 14 to 15. The offsets at the ends and at the neighbours are their rising thresholds less half of the hysteresis at the found code. The range margin is the smaller of offset(0) plus half the step from code 0 and half the step into code 15 less offset(15).
 - ``excess_mv`` is how far |offset| at the found code lies above the smallest |offset| among it and its neighbours, and ``excess_margin_mv`` is half the step to the better neighbour plus 0.5 mV less that excess (row ``trim_rounding``). Correct rounding with a half unit of s steps leaves (2s - 1) steps of excess, so the bound passes it for s up to 0.75.
